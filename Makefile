@@ -1,13 +1,18 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := tune
 
-.PHONY: all test signoff clean
+include mk/logic.mk
 
-all:
-	@echo "no bench is built yet; see signoff/pending"
+.PHONY: all netlists test clean
 
-test:
+# Main benches at typical, printed as they run
+all: netlists
+	@for bench in $(BENCHES); do signoff sim signoff/vco.toml $$bench --corner tt || exit 1; done
+
+netlists: logic
+
+test: netlists
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending rows:"; grep -vE '^\s*(#|$$)' signoff/pending

@@ -1,4 +1,3 @@
-* Shared bench surroundings of the macro: sources with real impedance and edges, divider load
 .subckt bench_fixture vdd vss vtune iref en band outp outn vt_set en_set band_set
 
 * TUNING SOURCE
@@ -17,6 +16,5 @@ xbband band_set vss vss vdd vdd band sky130_fd_sc_hd__buf_2
 xwp outp dp vss wire_pi
 xwn outn dn vss wire_pi
 xdiv vdd vss dp dn div_bias cml_div_load
-rdivb vdd div_bias 18k
-mdivb div_bias div_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdivb vdd vss div_bias cml_div_bias
 .ends

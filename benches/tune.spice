@@ -1,0 +1,58 @@
+Edevo tuning sweep, eight vtune points in each band
+.include $ROOT/benches/cml_div_load.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/vco_core.spice
+.include $ROOT/spice/vco.spice
+
+.param vt=0.2 bandsel=0
+
+* SUPPLIES
+* The macro has its own source, so the divider and drivers stay out of its current.
+vsup vdd 0 {vdd}
+vmacro vddm 0 {vdd}
+
+* MACRO AND SURROUNDINGS
+xdut vddm 0 vtune iref en band outp outn vco
+xfix vdd 0 vtune iref en band outp outn vt_set en_set band_set bench_fixture
+vvt vt_set 0 {vt}
+ven en_set 0 {vdd}
+vband band_set 0 {bandsel*vdd}
+
+* SUPPLY CURRENT AS A NODE
+bidd idd_ma 0 v=-1000*i(vmacro)
+
+* START-UP NOISE
+* Thermal noise of each tank, 9 pA/rtHz white up to 50 GHz, as a seeded random current.
+inoise1 xdut.t1p xdut.t1n dc 0 trrandom(2 10p 0 2u 0)
+inoise2 xdut.t2p xdut.t2n dc 0 trrandom(2 10p 0 2u 0)
+
+* SAVED NODES
+* Every terminal of the core's and buffer's devices, for the stress figure.
+.save v(idd_ma) v(outp) v(outn) v(vtune) v(iref) v(vddm)
+.save v(xdut.run) v(xdut.run_n) v(xdut.lb_on) v(xdut.lb_off) v(xdut.hb_on) v(xdut.hb_off) v(xdut.vbn)
+.save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n)
+.save v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.s1) v(xdut.xcore.s2)
+.save v(xdut.xcore.xtail1.vg) v(xdut.xcore.xtail2.vg) v(xdut.xcore.xtail2b.vg) v(xdut.xcore.xbandsw.sp) v(xdut.xcore.xbandsw.sn)
+.save v(xdut.xcore.xcouplep.sx) v(xdut.xcore.xcouplep.sy) v(xdut.xcore.xcouplen.sx) v(xdut.xcore.xcouplen.sy)
+.save v(xdut.xcore.xvar1.gph) v(xdut.xcore.xvar1.gnh) v(xdut.xcore.xvar1.gpl) v(xdut.xcore.xvar1.gnl)
+.save v(xdut.xcore.xvar2.gph) v(xdut.xcore.xvar2.gnh) v(xdut.xcore.xvar2.gpl) v(xdut.xcore.xvar2.gnl)
+.save v(xdut.xbuf.sp) v(xdut.xbuf.sn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+foreach band 0 1
+  foreach vtune 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6
+    alterparam bandsel=$band
+    alterparam vt=$vtune
+    reset
+    tran 2p 80n 66n 2p
+    wrdata tune_{$band}_{$vtune}.txt all
+    destroy all
+  end
+end
+rusage totalcputime
+.endc
+.end

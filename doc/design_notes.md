@@ -2,9 +2,22 @@
 
 ## Changes from the plan
 
-- Leaf cells are hand-written SPICE subcircuits under `spice/` for the first cut. Their xschem schematics are not drawn yet and stand in `signoff/pending`.
-- Each varactor gate resistor must be at least 1 Mohm, not 100 kohm, so that the four resistors' FM noise stays well under the phase-noise row. The bias ladder must have no enable switch, so that the varactor gate nodes are already settled when en rises.
+- Leaf cells are hand-written SPICE subcircuits under `spice/` in this cut. Their xschem schematics are listed in `signoff/pending` until they replace the SPICE files.
+- Each varactor gate resistor is 1 Mohm (res_high_po, 0.35 x 1004 um), not 100 kohm, so that the four gate resistors' FM noise stays well under the phase-noise row. The bias ladder has no enable switch, so the varactor gate nodes are settled when en rises.
+- Tail 2 is split in two. A 2.5 mA segment follows run and a 1.0 mA segment follows lb_on, so core 2 runs at 2.5 mA in the high band and 3.5 mA as the low-band amplifier. At 3.5 mA in the high band the tank swung 2.95 Vppd at vtune 1.6 V and the pair's drain-source voltage reached 1.944 V at tt, with no margin left for ff_hot.
+- Core 2's cross-coupling capacitors are 0.65 pF each (Cx and Cy, 18 x 18 um). With 0.39 and 0.29 pF the gate swing was only 0.37 of the drain swing, and at 2.5 mA the high band did not start at vtune 0.2 V. At 0.65 pF the ratio is 0.50 to 0.52.
+- Each varactor's series capacitor is at least three times the varactor's largest capacitance (40 x 40 um for 46 units in array 1, 35 x 35 um for 35 units in array 2). Array 2's fixed capacitor went from 14.3 to 13.2 um to bring the high band's top edge back above 3.25 GHz at ff_hot.
+- The output followers sit in isolated p-wells with their bodies on their sources (see the buffer notes). With the body on vss the output common mode fell to 0.90 V at ss_cold.
 
 ## Failures
 
-None recorded yet. No bench of the whole circuit has run.
+- The inductor did not parse, because ngspice knows no pi in a parameter expression. The constant is written out.
+- The tails first drew 0.3 mA. The kit's nfet subcircuit uses its mult parameter only for mismatch, so the mirror ratio was lost. Kit devices are multiplied with m or nf.
+- With 4 um mirror units the tail 2 node sat at 0.37 V, below the tail's saturation voltage. Doubling the unit to 8 um and widening core 2's pair to 48 um lifted it.
+- Without fixed tank capacitance the bands came out at 3.07 to 4.52 GHz and 3.69 to 5.19 GHz. A fixed MIM across each tank and larger arrays brought both into place.
+- With vg2 at 1.3 V, core 2's pair reached 2.04 V drain-source at vtune 1.6 V in the high band. vg2 went to 1.45 V.
+- Device comments written behind a mid-line `*` were read by ngspice as extra tokens. Comments behind a device now follow `$ `.
+- The bench fixture called `wire_pi` with three nodes for two ports, drove the divider bias diode as an `m` device, and named the `res_high_po_1p41` model, which the kit's combined models do not define. All three are mended.
+- The whole-circuit transient first ran at 0.54 s per simulated ns with every vector saved (389 columns, 112 MB per point). The tune deck saves only the 41 nodes that its figures need and starts storing at 66 ns.
+- ngspice's `wrdata ... all` writes the time scale twice. The reader accepts a second time column only when it equals the first.
+- Raising the low-band coupling capacitor Cc from 0.16 to 0.24 pF, with 2.5 mA in the high band and the old cross-coupling capacitors, lowered core 2's loop gain in the high band, because Cc loads core 2's gates there too. The high band did not start at vtune 0.2 V until Cx and Cy were enlarged.
