@@ -1,8 +1,10 @@
 PYTHON ?= python3
+.DEFAULT_GOAL := all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tune
 
 include mk/logic.mk
+include mk/xschem.mk
 
 .PHONY: all netlists test clean
 
@@ -10,7 +12,7 @@ include mk/logic.mk
 all: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/vco.toml $$bench --corner tt || exit 1; done
 
-netlists: logic
+netlists: logic xschem
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
 Edevo tuning sweep, eight vtune points in each band
 .include $ROOT/benches/cml_div_load.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/spice/vco_core.spice
-.include $ROOT/spice/vco.spice
+.include $ROOT/build/xschem/vco_core.spice
+.include $ROOT/build/xschem/vco.spice
 
 .param vt=0.2 bandsel=0
 

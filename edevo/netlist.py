@@ -109,6 +109,9 @@ def parse(path):
 # FLATTENING
 
 def _instance(line):
+    # Quoted and braced parameter values may hold spaces, e.g. ad='int((nf+1)/2) * W/nf * 0.29'.
+    line = re.sub(r"\s*=\s*", "=", line)
+    line = re.sub(r"='[^']*'|=\{[^}]*\}|=\"[^\"]*\"", "=value", line)
     fields = [field for field in line.split() if field.lower() != "params:"]
     plain = [field for field in fields if "=" not in field]
     return fields[0].lower(), [node.lower() for node in plain[1:-1]], plain[-1].lower()

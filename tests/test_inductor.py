@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 def half_impedance(tmp_path, inductance):
     deck = tmp_path / "ind.sp"
     deck.write_text(f"""inductor half at 3 GHz
-.include {ROOT / 'spice' / 'vco_ind.spice'}
+.include {ROOT / 'build' / 'xschem' / 'vco_ind.spice'}
 xl p n ct vco_ind l={inductance}
 vct ct 0 0
 rn n 0 1e9

@@ -21,7 +21,7 @@ xp a b s vss half w=2
 xtail s vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 $ tail
 .ends pair_top
 .subckt half d g s vss params: w=1
-xm d g s vss sky130_fd_pr__nfet_01v8 w={w} l=0.15
+xm d g s vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad='int((nf+1)/2) * w/nf * 0.29' nf = 2
 .ends half
 """
 

@@ -1,0 +1,128 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=vtune}
+C {devices/ipin.sym} -300 60 0 0 {name=p4 lab=iref}
+C {devices/ipin.sym} -300 80 0 0 {name=p5 lab=run}
+C {devices/ipin.sym} -300 100 0 0 {name=p6 lab=run_n}
+C {devices/ipin.sym} -300 120 0 0 {name=p7 lab=lb_on}
+C {devices/ipin.sym} -300 140 0 0 {name=p8 lab=lb_off}
+C {devices/ipin.sym} -300 160 0 0 {name=p9 lab=hb_on}
+C {devices/ipin.sym} -300 180 0 0 {name=p10 lab=hb_off}
+C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=t1p}
+C {devices/iopin.sym} -300 220 0 0 {name=p12 lab=t1n}
+C {devices/iopin.sym} -300 240 0 0 {name=p13 lab=t2p}
+C {devices/iopin.sym} -300 260 0 0 {name=p14 lab=t2n}
+C {devices/opin.sym} -300 280 0 0 {name=p15 lab=vbn}
+T {BIAS} 120 -60 0 0 0.3 0.3 {}
+C {vco_bias.sym} 300 150 0 0 {name=xbias}
+C {devices/lab_pin.sym} 400 90 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 400 110 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 200 90 0 0 {name=l3 lab=iref}
+C {devices/lab_pin.sym} 400 130 0 1 {name=l4 lab=vbn}
+C {devices/lab_pin.sym} 400 150 0 1 {name=l5 lab=vg2}
+C {devices/lab_pin.sym} 400 170 0 1 {name=l6 lab=vbh}
+C {devices/lab_pin.sym} 400 190 0 1 {name=l7 lab=vbl}
+C {devices/lab_pin.sym} 400 210 0 1 {name=l8 lab=vsw}
+T {ladder at about 20 uA} 220 20 0 0 0.2 0.2 {}
+T {CORE 1, LOW BAND} 820 -60 0 0 0.3 0.3 {}
+C {vco_pair.sym} 1000 150 0 0 {name=xpair1 w=4 count=6}
+C {devices/lab_pin.sym} 1100 120 0 1 {name=l9 lab=t1p}
+C {devices/lab_pin.sym} 1100 140 0 1 {name=l10 lab=t1n}
+C {devices/lab_pin.sym} 900 120 0 0 {name=l11 lab=t1n}
+C {devices/lab_pin.sym} 900 140 0 0 {name=l12 lab=t1p}
+C {devices/lab_pin.sym} 1100 160 0 1 {name=l13 lab=s1}
+C {devices/lab_pin.sym} 1100 180 0 1 {name=l14 lab=vss}
+T {24 um per side switches the 3 mA tail fully} 920 50 0 0 0.2 0.2 {}
+C {vco_tail.sym} 1000 450 0 0 {name=xtail1 count=30}
+C {devices/lab_pin.sym} 1100 430 0 1 {name=l15 lab=s1}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l16 lab=vbn}
+C {devices/lab_pin.sym} 900 450 0 0 {name=l17 lab=lb_on}
+C {devices/lab_pin.sym} 900 470 0 0 {name=l18 lab=lb_off}
+C {devices/lab_pin.sym} 1100 450 0 1 {name=l19 lab=vss}
+T {3.0 mA} 920 360 0 0 0.2 0.2 {}
+C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=46 cw=40 cf=14.7}
+C {devices/lab_pin.sym} 1100 730 0 1 {name=l20 lab=t1p}
+C {devices/lab_pin.sym} 1100 750 0 1 {name=l21 lab=t1n}
+C {devices/lab_pin.sym} 900 730 0 0 {name=l22 lab=vtune}
+C {devices/lab_pin.sym} 900 750 0 0 {name=l23 lab=vbh}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l24 lab=vbl}
+C {devices/lab_pin.sym} 1100 770 0 1 {name=l25 lab=vss}
+T {Cs three times the varactor, 2.22 to 2.86 GHz on 4 nH} 920 660 0 0 0.2 0.2 {}
+T {CORE 2, BOTH BANDS} 1520 -60 0 0 0.3 0.3 {}
+C {vco_pair.sym} 1700 150 0 0 {name=xpair2 w=4 count=12}
+C {devices/lab_pin.sym} 1800 120 0 1 {name=l26 lab=t2p}
+C {devices/lab_pin.sym} 1800 140 0 1 {name=l27 lab=t2n}
+C {devices/lab_pin.sym} 1600 120 0 0 {name=l28 lab=g2p}
+C {devices/lab_pin.sym} 1600 140 0 0 {name=l29 lab=g2n}
+C {devices/lab_pin.sym} 1800 160 0 1 {name=l30 lab=s2}
+C {devices/lab_pin.sym} 1800 180 0 1 {name=l31 lab=vss}
+T {48 um per side keeps the tail out of triode at 3.5 mA} 1620 50 0 0 0.2 0.2 {}
+C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=30}
+C {devices/lab_pin.sym} 1800 430 0 1 {name=l32 lab=s2}
+C {devices/lab_pin.sym} 1600 430 0 0 {name=l33 lab=vbn}
+C {devices/lab_pin.sym} 1600 450 0 0 {name=l34 lab=run}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=l35 lab=run_n}
+C {devices/lab_pin.sym} 1800 450 0 1 {name=l36 lab=vss}
+T {3.0 mA, high-band swing under the device limit} 1620 360 0 0 0.2 0.2 {}
+C {vco_tail.sym} 1700 750 0 0 {name=xtail2b count=5}
+C {devices/lab_pin.sym} 1800 730 0 1 {name=l37 lab=s2}
+C {devices/lab_pin.sym} 1600 730 0 0 {name=l38 lab=vbn}
+C {devices/lab_pin.sym} 1600 750 0 0 {name=l39 lab=lb_on}
+C {devices/lab_pin.sym} 1600 770 0 0 {name=l40 lab=lb_off}
+C {devices/lab_pin.sym} 1800 750 0 1 {name=l41 lab=vss}
+T {0.5 mA more for gain in the low band} 1620 660 0 0 0.2 0.2 {}
+C {vco_varactor.sym} 1700 1050 0 0 {name=xvar2 count=35 cw=35 cf=13}
+C {devices/lab_pin.sym} 1800 1030 0 1 {name=l42 lab=t2p}
+C {devices/lab_pin.sym} 1800 1050 0 1 {name=l43 lab=t2n}
+C {devices/lab_pin.sym} 1600 1030 0 0 {name=l44 lab=vtune}
+C {devices/lab_pin.sym} 1600 1050 0 0 {name=l45 lab=vbh}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l46 lab=vbl}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l47 lab=vss}
+T {Cs three times the varactor, 2.77 to 3.50 GHz on 3 nH} 1620 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=rg2p W=0.35 L=50}
+C {devices/lab_pin.sym} 2300 180 0 0 {name=l48 lab=g2p}
+C {devices/lab_pin.sym} 2300 120 0 0 {name=l49 lab=vg2}
+C {devices/lab_pin.sym} 2280 150 0 0 {name=l50 lab=vss}
+T {0.35 x 50 um, 50 kohm gate feed} 2330 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2550 150 0 0 {name=rg2n W=0.35 L=50}
+C {devices/lab_pin.sym} 2550 180 0 0 {name=l51 lab=g2n}
+C {devices/lab_pin.sym} 2550 120 0 0 {name=l52 lab=vg2}
+C {devices/lab_pin.sym} 2530 150 0 0 {name=l53 lab=vss}
+T {matches the p side} 2580 100 0 0 0.2 0.2 {}
+C {vco_coupler.sym} 2400 450 0 0 {name=xcouplep cx=18 cy=18}
+C {devices/lab_pin.sym} 2500 430 0 1 {name=l54 lab=t2n}
+C {devices/lab_pin.sym} 2500 450 0 1 {name=l55 lab=g2p}
+C {devices/lab_pin.sym} 2300 430 0 0 {name=l56 lab=vsw}
+C {devices/lab_pin.sym} 2300 450 0 0 {name=l57 lab=hb_on}
+C {devices/lab_pin.sym} 2500 470 0 1 {name=l58 lab=vss}
+T {0.65 pF each, gate swing half the drain swing} 2320 360 0 0 0.2 0.2 {}
+C {vco_coupler.sym} 2400 750 0 0 {name=xcouplen cx=18 cy=18}
+C {devices/lab_pin.sym} 2500 730 0 1 {name=l59 lab=t2p}
+C {devices/lab_pin.sym} 2500 750 0 1 {name=l60 lab=g2n}
+C {devices/lab_pin.sym} 2300 730 0 0 {name=l61 lab=vsw}
+C {devices/lab_pin.sym} 2300 750 0 0 {name=l62 lab=hb_on}
+C {devices/lab_pin.sym} 2500 770 0 1 {name=l63 lab=vss}
+T {matches the p side} 2320 660 0 0 0.2 0.2 {}
+C {vco_band_switch.sym} 3100 150 0 0 {name=xbandsw cw=18}
+C {devices/lab_pin.sym} 3200 130 0 1 {name=l64 lab=t2p}
+C {devices/lab_pin.sym} 3200 150 0 1 {name=l65 lab=t2n}
+C {devices/lab_pin.sym} 3000 130 0 0 {name=l66 lab=lb_on}
+C {devices/lab_pin.sym} 3200 170 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 3000 150 0 0 {name=l67b lab=vsw}
+T {0.65 pF per side, tank 2 near the low band} 3020 60 0 0 0.2 0.2 {}
+T {CORE COUPLING} 2920 390 0 0 0.3 0.3 {}
+T {t1p drives the gate of the t2p device, so tank 2 follows tank 1 inverted.} 2920 415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 510 0 0 {name=ccp W=12 L=12}
+C {devices/lab_pin.sym} 3000 480 0 0 {name=l68 lab=t1p}
+C {devices/lab_pin.sym} 3000 540 0 0 {name=l69 lab=g2p}
+T {0.29 pF, gate drive three quarters of tank 1 swing} 3030 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 510 0 0 {name=ccn W=12 L=12}
+C {devices/lab_pin.sym} 3250 480 0 0 {name=l70 lab=t1n}
+C {devices/lab_pin.sym} 3250 540 0 0 {name=l71 lab=g2n}
+T {matches the p side} 3280 460 0 0 0.2 0.2 {}

@@ -2,11 +2,13 @@
 
 ## Changes from the plan
 
-- Leaf cells are hand-written SPICE subcircuits under `spice/` in this cut. Their xschem schematics are listed in `signoff/pending` until they replace the SPICE files.
+- Every cell is an xschem schematic under `xschem/`, netlisted by make into `build/xschem/`. Matched devices use fingers (nf) instead of m copies, so each draws its own mismatch.
 - Each varactor gate resistor is 1 Mohm (res_high_po, 0.35 x 1004 um), not 100 kohm, so that the four gate resistors' FM noise stays well under the phase-noise row. The bias ladder has no enable switch, so the varactor gate nodes are settled when en rises.
-- Tail 2 is split in two. A 2.5 mA segment follows run and a 1.0 mA segment follows lb_on, so core 2 runs at 2.5 mA in the high band and 3.5 mA as the low-band amplifier. At 3.5 mA in the high band the tank swung 2.95 Vppd at vtune 1.6 V and the pair's drain-source voltage reached 1.944 V at tt, with no margin left for ff_hot.
+- Tail 2 is split in two. A 3.0 mA segment follows run and a 0.5 mA segment follows lb_on, so core 2 runs at 3.0 mA in the high band and 3.5 mA as the low-band amplifier. At 3.5 mA in the high band the tank swung 2.95 Vppd at vtune 1.6 V and the pair's drain-source voltage reached 1.944 V at tt. At 2.5 mA the high band barely oscillated at ff_hot and vtune 0.2 V (289 mVppd on tank 2).
+- vg2 is 1.55 V, not 1.3 V. With 3.0 mA and vg2 at 1.45 V the pair's drain-source peak reached 1.979 V at ss_cold and vtune 1.6 V. The higher gate bias lifts the source node by about 0.08 V there.
+- The Csw switch sits between the two Csw bottom plates, which 50 kohm resistors hold at vsw (0.4 V), instead of one switch from each plate to vss. With the channel on vss and the gate at vdd, the gate-drain voltage reached 1.965 V at ff_hot (40 um switches) and 1.940 V (80 um), because the drain dips below ground with the tank swing. With the channel at 0.4 V the same gate sees about 1.5 V. Biasing the plates also keeps the open switch's junctions from forward bias in the high band.
 - Core 2's cross-coupling capacitors are 0.65 pF each (Cx and Cy, 18 x 18 um). With 0.39 and 0.29 pF the gate swing was only 0.37 of the drain swing, and at 2.5 mA the high band did not start at vtune 0.2 V. At 0.65 pF the ratio is 0.50 to 0.52.
-- Each varactor's series capacitor is at least three times the varactor's largest capacitance (40 x 40 um for 46 units in array 1, 35 x 35 um for 35 units in array 2). Array 2's fixed capacitor went from 14.3 to 13.2 um to bring the high band's top edge back above 3.25 GHz at ff_hot.
+- Each varactor's series capacitor is at least three times the varactor's largest capacitance (40 x 40 um for 46 units in array 1, 35 x 35 um for 35 units in array 2). Array 2's fixed capacitor went from 14.3 to 12.8 um to keep the high band's top edge above 3.25 GHz at ff_hot with the larger series capacitors and the wider Csw switch.
 - The output followers sit in isolated p-wells with their bodies on their sources (see the buffer notes). With the body on vss the output common mode fell to 0.90 V at ss_cold.
 
 ## Failures
