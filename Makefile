@@ -1,7 +1,7 @@
 PYTHON ?= python3
 .DEFAULT_GOAL := all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tune
+BENCHES := tune startup mode match
 
 include mk/logic.mk
 include mk/xschem.mk

@@ -58,8 +58,8 @@ Each row is a fault found in the architecture's review, with the test or run tha
      - start-up and mode benches pass an oscillator that never starts
      - hides a dead circuit
      - figures only with final amplitude and frequency in the band's window
-     - pytest cases that must give no figure (tests/test_measure.py) and the startup and mode benches
-     - the measurement's cases pass; the benches are pending
+     - pytest cases that must give no figure (tests/test_measure.py, tests/test_benches.py), and the startup and mode benches, which print no figure unless the final tone has 400 mVppd and lies in the selected band's window
+     - the cases pass; startup and mode are met at every corner
    * - 9
      - one Rp for both cores overstates the low band's swing
      - margin
@@ -71,7 +71,7 @@ Each row is a fault found in the architecture's review, with the test or run tha
      - CI time
      - both in the tally, rate measured first
      - rate and CI wall time in the README
-     - rate measured (README); CI wall time with every bench is pending
+     - 0.65 s per simulated ns; one whole sign-off run took 17 minutes of benches and 6.5 minutes of fault on 8 cores (README). The rate is above the plan's 0.3 s/ns, so the benches were kept short
    * - 11
      - corner reasons left out junction and oxide shifts
      - untested corner
@@ -83,7 +83,7 @@ Each row is a fault found in the architecture's review, with the test or run tha
      - cosmetic
      - budget reads 60 ns
      - t90_ns at ss_cold
-     - pending, startup bench
+     - 48.5 ns at ss_cold, after the reference filter and the tail gate switches were changed (design notes)
    * - second review, case 1
      - four 100 kohm varactor bias resistors give about -107 dBc/Hz of FM noise at 3.125 GHz
      - phase-noise row

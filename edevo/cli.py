@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 
 from edevo.measure import tone
@@ -13,6 +14,20 @@ def run(main, argv=None):
         print(f"error: {error}", file=sys.stderr)
         raise SystemExit(2) from None
     raise SystemExit(code or 0)
+
+
+def figure(name, value, scale=1.0, digits=4):
+    if value is not None:
+        print(f"{name} = {value * scale:.{digits}f}")
+
+
+def elapsed_seconds(log):
+    # The deck ends with rusage, whose elapsed time covers every transient of the run.
+    if not log.is_file():
+        return None
+    times = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)",
+                       log.read_text(errors="replace"))
+    return float(times[-1]) if times else None
 
 
 def main(argv):

@@ -1,19 +1,17 @@
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from edevo.cli import run
+from edevo import bands
+from edevo.cli import elapsed_seconds, figure, run
 from edevo.measure import kvco_max, overlap_pct, swing, tone, worst
 from edevo.netlist import mos_devices, peak_stress
 from edevo.wave import MeasureError, read_wave
 
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 BANDS = {0: "low", 1: "high"}
-WINDOW_HZ = {0: (1.9e9, 3.1e9), 1: (2.5e9, 3.7e9)}
 FOLLOW_TOLERANCE = 2e-3  # tank 2 must track tank 1 in the low band
 STRESSED = ("xdut.xcore.", "xdut.xbuf.")
 RECORD_NS = 80.0  # length of each transient in the deck
@@ -32,12 +30,12 @@ def point_file(folder, band, vtune):
     raise MeasureError(f"{folder}: no waveform for band {band} at vtune {vtune} V")
 
 
-def measure_point(path, band, devices):
+def measure_point(path, band, vtune, devices):
     wave = read_wave(path, required=("time", "outp", "outn", "idd_ma", "xdut.t1p", "xdut.t1n",
                                      "xdut.t2p", "xdut.t2n"), repeated_scale=True)
     t = wave["time"]
     start = t[0]
-    window = WINDOW_HZ[band]
+    window = bands.window(band, vtune)
     result = {"stress": peak_stress(devices, wave)}
     result["idd_ma"] = float(np.trapezoid(wave["idd_ma"], t) / (t[-1] - t[0]))
 
@@ -67,27 +65,13 @@ def measure_point(path, band, devices):
     return result
 
 
-def elapsed_seconds(log):
-    # The deck ends with rusage, whose elapsed time covers every transient of the run.
-    if not log.is_file():
-        return None
-    times = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)",
-                       log.read_text(errors="replace"))
-    return float(times[-1]) if times else None
-
-
-def figure(name, value, scale=1.0, digits=4):
-    if value is not None:
-        print(f"{name} = {value * scale:.{digits}f}")
-
-
 def main(argv):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
         raise MeasureError(f"run folder {folder} not found (set SIGNOFF_DIR)")
     devices = [device for device in mos_devices(folder / "run.sp") if device.path.startswith(STRESSED)]
 
-    points = {(band, vtune): measure_point(point_file(folder, band, vtune), band, devices)
+    points = {(band, vtune): measure_point(point_file(folder, band, vtune), band, vtune, devices)
               for band in BANDS for vtune in VTUNE}
 
     # EACH POINT

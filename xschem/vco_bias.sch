@@ -19,11 +19,11 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=vss}
 T {8/0.5, unit of every tail and sink mirror} 245 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rf W=0.35 L=9.1}
+C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rf W=0.35 L=0.85}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 200 290 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l7 lab=vss}
-T {0.35 x 9.1 um, 10 kohm gate filter with cf} 230 270 0 0 0.2 0.2 {}
+T {0.35 x 0.85 um, 2 kohm. With the tail gates on it the filter still corners near 25 MHz, and they charge in a few ns after en.} 230 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 540 0 0 {name=cf W=20 L=20}
 C {devices/lab_pin.sym} 200 510 0 0 {name=l8 lab=vbn}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l9 lab=vss}

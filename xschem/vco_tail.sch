@@ -10,12 +10,12 @@ C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -200 60 0 0 {name=p4 lab=en_n}
 C {devices/iopin.sym} -200 80 0 0 {name=p5 lab=vss}
 T {GATE SWITCH} 120 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=pass W=1 L=0.15}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=pass W=8 L=0.15 nf=2}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l1 lab=vbn}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=vg}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=vss}
-T {1/0.15, carries no DC current} 245 50 0 0 0.2 0.2 {}
+T {8/0.15. It carries no DC current, but it must pass vbn with little overdrive at ss_cold, and a narrow switch left the tail creeping up for 200 ns.} 245 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=off W=1 L=0.15}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l5 lab=vg}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l6 lab=en_n}

@@ -23,5 +23,7 @@ Csw is one MIM per side of tank 2, and its switch (80/0.15 um) sits between the 
 | Csw | 18 x 18 um per side, 80/0.15 um switch across the plates | tank 2 near the low-band signal |
 | Cc | 12 x 12 um per side | gate drive about three quarters of tank 1's swing |
 | ladder | vbh 1.65 V, vg2 1.55 V, vbl 1.2 V, vsw 0.4 V | 0.8 pF decoupling per tap |
+| reference filter | 2 kohm, 0.8 pF | corner near 25 MHz with the tail gates on it |
+| tail gate switch | 8/0.15 um per tail | passes vbn quickly at ss_cold |
 
 vg2 sits at 1.55 V, above the plan's 1.3 V, because it raises core 2's source node and so lowers the pair's drain-source peak. At ss_cold and vtune 1.6 V the high band swings the most, and there the peak set the limit.

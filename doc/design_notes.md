@@ -11,6 +11,8 @@
 - Each varactor's series capacitor is at least three times the varactor's largest capacitance (40 x 40 um for 46 units in array 1, 35 x 35 um for 35 units in array 2). Array 2's fixed capacitor went from 14.3 to 12.8 um to keep the high band's top edge above 3.25 GHz at ff_hot with the larger series capacitors and the wider Csw switch.
 - The output followers sit in isolated p-wells with their bodies on their sources (see the buffer notes). With the body on vss the output common mode fell to 0.90 V at ss_cold.
 
+- The mirror gate filter is 2 kohm with 0.8 pF, not 10 kohm, and each tail's gate switch is 8/0.15 um, not 1/0.15 um. See the start-up failure below.
+
 ## Failures
 
 - The inductor did not parse, because ngspice knows no pi in a parameter expression. The constant is written out.
@@ -23,3 +25,4 @@
 - The whole-circuit transient first ran at 0.54 s per simulated ns with every vector saved (389 columns, 112 MB per point). The tune deck saves only the 41 nodes that its figures need and starts storing at 66 ns.
 - ngspice's `wrdata ... all` writes the time scale twice. The reader accepts a second time column only when it equals the first.
 - Raising the low-band coupling capacitor Cc from 0.16 to 0.24 pF, with 2.5 mA in the high band and the old cross-coupling capacitors, lowered core 2's loop gain in the high band, because Cc loads core 2's gates there too. The high band did not start at vtune 0.2 V until Cx and Cy were enlarged.
+- Start-up at ss_cold took 218 ns to 90% (low band, vtune 0.2 V), against the 200 ns row. When en rises, the tail gates (about 2.5 pF) share charge with the filtered vbn node, which fell from 0.87 to 0.43 V and recovered through the 10 kohm filter resistor over about 100 ns. Behind it, each tail's 1/0.15 um gate switch passed vbn with little overdrive at ss_cold, so the tail current crept up for another 100 ns and the amplitude with it. With 2 kohm and 8/0.15 um switches the tank reaches its final swing about 50 ns after en at tt and at ss_cold. With the tail gates connected, the filter's corner stays near 25 MHz.
