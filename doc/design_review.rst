@@ -71,7 +71,7 @@ Each row is a fault found in the architecture's review, with the test or run tha
      - CI time
      - both in the tally, rate measured first
      - rate and CI wall time in the README
-     - 0.65 s per simulated ns; one whole sign-off run took 17 minutes of benches and 6.5 minutes of fault on 8 cores (README). The rate is above the plan's 0.3 s/ns, so the benches were kept short
+     - 0.65 s per simulated ns; the whole of .ci/run took 24 minutes on 8 cores (README). The rate is above the plan's 0.3 s/ns, so the benches were kept short
    * - 11
      - corner reasons left out junction and oxide shifts
      - untested corner
@@ -88,5 +88,5 @@ Each row is a fault found in the architecture's review, with the test or run tha
      - four 100 kohm varactor bias resistors give about -107 dBc/Hz of FM noise at 3.125 GHz
      - phase-noise row
      - each varactor gate resistor 1 Mohm, bias ladder left on when en is 0, FM noise in the model
-     - model FM term
-     - the resistors and the ladder are in the core; the model is pending
+     - varactor_gate_noise row (.noise of a gate node), the model's FM term, the startup bench
+     - 6.5 to 7.0 nV/rtHz at 1 MHz, about -113 dBc/Hz for four nodes by hand (design notes); start-up met at every corner with the ladder always on; the model's FM term is pending

@@ -39,6 +39,7 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 | function_typical | at most 200 ns | 34.7 | | | mode | met |
 | function | at most 200 ns | 34.7 | 40.2 | 35.0 | mode | met |
 | device_stress (project row) | at most 1.95 V | 1.843 | 1.879 | 1.890 | tune | met |
+| varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 6.79 | 6.54 | 6.99 | varactor_noise | met |
 | phase_noise_2g5, phase_noise_3g125 | at most -108 dBc/Hz | | | | model | pending, no model yet |
 | phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | | | | model | not measured |
 | model_agreement | at most 1.5% | | | | model | pending, no model yet |
@@ -46,7 +47,7 @@ Every figure below is from the schematic with estimated wire loads (no layout is
 
 Other figures of the same run: output common mode 1.150 V (tt), 0.990 V (ss_cold), 1.303 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.5 uA at tt, 18.0 uA at ss_cold and 23.8 uA at ff_hot, against the plan's 20 uA budget, which no row holds. Each bench also prints its per-point figures (frequency, output and both tank swings, current and device stress at every tuning point, t90 of each start-up point, settling after each mode change). The planted fault `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on) is planted in a copy of the project by `signoff run`, and the mode bench then gives no settle_ns at tt, so function_typical fails as it must.
 
-The whole circuit runs at about 0.65 s of ngspice time per simulated ns at typical, measured by the tune bench with three corners running at once on 8 cores (tune_run_s_per_ns). That is above the 0.3 s/ns that the plan assumed, so the benches were kept short: 80 ns per tuning point with 14 ns stored, 200 ns per start-up point, 650 ns for the mode sequence. One whole `signoff run` took 17 minutes for the benches and 6.5 minutes for the planted fault on 8 cores, about 120 CPU minutes in all. On a 2-core machine it takes about four times as long.
+The whole circuit runs at about 0.65 s of ngspice time per simulated ns at typical, measured by the tune bench with three corners running at once on 8 cores (tune_run_s_per_ns). That is above the 0.3 s/ns that the plan assumed, so the benches were kept short: 80 ns per tuning point with 14 ns stored, 200 ns per start-up point, 650 ns for the mode sequence. One whole `signoff run` took 17 minutes for the benches and 6.5 minutes for the planted fault on 8 cores, about 120 CPU minutes in all. The whole of `.ci/run` in a clean clone with an empty HOME took 1445 s (24 minutes) on 8 cores, before the varactor noise row was added; on a 2-core machine it takes about four times as long.
 
 Not run yet: the crossings outside CI (slow and hot at low supply, fast and cold, sf and fs, each process with the other passive corner), a one-off AC loop-gain run of core 2, a 50 mV vtune sweep, the model and its phase-noise estimates, the logic's own bench, reset test and flow, and any drawn or extracted layout.
 

@@ -13,6 +13,10 @@
 
 - The mirror gate filter is 2 kohm with 0.8 pF, not 10 kohm, and each tail's gate switch is 8/0.15 um, not 1/0.15 um. See the start-up failure below.
 
+## Varactor gate noise
+
+The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gate_noise) runs `.noise` on one gate node of array 2 at vtune 0.9 V. The 1 Mohm gate resistor gives 6.79 nV/rtHz at 1 MHz at tt, 6.54 at ss_cold and 6.99 at ff_hot. With about 0.22 GHz/V of tuning per gate node, Kg^2 Sv / (2 fm^2) is about -119 dBc/Hz for one node and -113 dBc/Hz for the four nodes of one array at 1 MHz from 3.125 GHz. That is a hand estimate from the schematic noise run, not the model's figure, which is not built yet. It clears -108 dBc/Hz but not the -114 dBc/Hz stretch goal. The row's limit of 10 nV/rtHz keeps the four nodes under about -110 dBc/Hz, and a 100 kohm resistor would break it.
+
 ## Failures
 
 - The inductor did not parse, because ngspice knows no pi in a parameter expression. The constant is written out.
