@@ -13,7 +13,7 @@ vrun run 0 {runlevel*vdd}
 * MIRROR REFERENCE
 iiref vdd iref dc 100u
 riref vdd iref 500k
-xbias vdd 0 iref vbn vg2 vbh vbl vsw vco_bias
+xbias vdd 0 iref vbn vbh vbl vsw vco_bias
 
 * TANK 2 STAND-IN
 * A differential sine on vdd through 50 ohm per leg.

@@ -34,6 +34,7 @@ inoise2 xdut.t2p xdut.t2n dc 0 trrandom(2 10p 0 2u 0)
 .save v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.s1) v(xdut.xcore.s2)
 .save v(xdut.xcore.xtail1.vg) v(xdut.xcore.xtail2.vg) v(xdut.xcore.xtail2b.vg) v(xdut.xcore.xbandsw.sp) v(xdut.xcore.xbandsw.sn)
 .save v(xdut.xcore.xcouplep.sx) v(xdut.xcore.xcouplep.sy) v(xdut.xcore.xcouplen.sx) v(xdut.xcore.xcouplen.sy)
+.save v(xdut.xcore.xccp.sx) v(xdut.xcore.xccp.sy) v(xdut.xcore.xccn.sx) v(xdut.xcore.xccn.sy)
 .save v(xdut.xcore.xvar1.gph) v(xdut.xcore.xvar1.gnh) v(xdut.xcore.xvar1.gpl) v(xdut.xcore.xvar1.gnl)
 .save v(xdut.xcore.xvar2.gph) v(xdut.xcore.xvar2.gnh) v(xdut.xcore.xvar2.gpl) v(xdut.xcore.xvar2.gnl)
 .save v(xdut.xbuf.sp) v(xdut.xbuf.sn)

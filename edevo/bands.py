@@ -9,8 +9,8 @@ NAMES = {0: "low", 1: "high"}
 # Typical frequencies in GHz, schematic with wire estimates, from the tune bench at tt
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 TYPICAL_GHZ = {
-    0: (2.224, 2.269, 2.372, 2.525, 2.683, 2.789, 2.844, 2.872),
-    1: (2.759, 2.801, 2.910, 3.067, 3.236, 3.360, 3.431, 3.462),
+    0: (2.249, 2.337, 2.473, 2.635, 2.768, 2.861, 2.916, 2.935),
+    1: (2.732, 2.819, 2.956, 3.125, 3.271, 3.375, 3.443, 3.477),
 }
 
 # Mid-range frequencies move by up to 10% over the corners, more than half the gap between the

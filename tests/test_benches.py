@@ -107,7 +107,7 @@ def test_startup_worst_point(tmp_path, capsys, slowest):
     assert code == 0
     assert figures["t90_ns"] == pytest.approx(30 * math.log(10), abs=1.0)
     assert figures["startup_low_1v6_t90_ns"] == pytest.approx(12 * math.log(10), abs=1.0)
-    assert figures["startup_high_0v2_f_ghz"] == pytest.approx(2.757, rel=1e-3)
+    assert figures["startup_high_0v2_f_ghz"] == pytest.approx(bands.TYPICAL_GHZ[1][0], rel=1e-3)
     assert figures["startup_low_0v2_out_mvppd"] == pytest.approx(800, rel=0.02)
 
 

@@ -47,12 +47,14 @@ C {vco_ind.sym} 1700 150 0 0 {name=xl1 l=4n}
 C {devices/lab_pin.sym} 1800 130 0 1 {name=l26 lab=t1p}
 C {devices/lab_pin.sym} 1800 150 0 1 {name=l27 lab=t1n}
 C {devices/lab_pin.sym} 1800 170 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 1800 190 0 1 {name=l52 lab=vss}
 T {4 nH differential, low band} 1620 60 0 0 0.2 0.2 {}
-C {vco_ind.sym} 1700 450 0 0 {name=xl2 l=3n}
+C {vco_ind.sym} 1700 450 0 0 {name=xl2 l=3.3n}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l29 lab=t2p}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l30 lab=t2n}
 C {devices/lab_pin.sym} 1800 470 0 1 {name=l31 lab=vdd}
-T {3 nH differential, output tank} 1620 360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 490 0 1 {name=l53 lab=vss}
+T {3.3 nH differential, output tank} 1620 360 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 2220 -60 0 0 0.3 0.3 {}
 C {vco_buffer.sym} 2400 150 0 0 {name=xbuf}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l32 lab=vdd}

@@ -8,7 +8,6 @@ C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 20 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=iref}
 C {devices/opin.sym} -200 60 0 0 {name=p4 lab=vbn}
-C {devices/opin.sym} -200 80 0 0 {name=p5 lab=vg2}
 C {devices/opin.sym} -200 100 0 0 {name=p6 lab=vbh}
 C {devices/opin.sym} -200 120 0 0 {name=p7 lab=vbl}
 C {devices/opin.sym} -200 140 0 0 {name=p8 lab=vsw}
@@ -30,40 +29,31 @@ C {devices/lab_pin.sym} 200 570 0 0 {name=l9 lab=vss}
 T {20 x 20 um, 0.8 pF} 230 490 0 0 0.2 0.2 {}
 T {LADDER, ABOUT 20 uA AND NO ENABLE} 640 -60 0 0 0.3 0.3 {}
 T {The ladder stays on so the varactor gates are settled before start-up.} 640 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=6.5}
+C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=14.1}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l11 lab=vbh}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l12 lab=vss}
-T {0.35 x 6.5 um, 7.5 kohm, vbh at 1.65 V} 750 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 320 0 0 {name=r2 W=0.35 L=3.93}
-C {devices/lab_pin.sym} 720 350 0 0 {name=l13 lab=vbh}
-C {devices/lab_pin.sym} 720 290 0 0 {name=l14 lab=vg2}
-C {devices/lab_pin.sym} 700 320 0 0 {name=l15 lab=vss}
-T {0.35 x 3.93 um, 5 kohm, vg2 at 1.55 V} 750 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 540 0 0 {name=r3 W=0.35 L=16.77}
-C {devices/lab_pin.sym} 720 570 0 0 {name=l16 lab=vg2}
+T {0.35 x 14.1 um, 14.5 kohm, vbh at 1.48 V} 750 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 540 0 0 {name=r3 W=0.35 L=21.1}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l16 lab=vbh}
 C {devices/lab_pin.sym} 720 510 0 0 {name=l17 lab=vbl}
 C {devices/lab_pin.sym} 700 540 0 0 {name=l18 lab=vss}
-T {0.35 x 16.77 um, 17.5 kohm, vbl at 1.2 V} 750 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 760 0 0 {name=r4 W=0.35 L=39.2}
+T {0.35 x 21.1 um, 21.5 kohm, vbl at 1.05 V} 750 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 760 0 0 {name=r4 W=0.35 L=18.7}
 C {devices/lab_pin.sym} 720 790 0 0 {name=l19 lab=vbl}
 C {devices/lab_pin.sym} 720 730 0 0 {name=l20 lab=vsw}
 C {devices/lab_pin.sym} 700 760 0 0 {name=l21 lab=vss}
-T {0.35 x 39.2 um, 40 kohm} 750 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 980 0 0 {name=r5 W=0.35 L=19.1}
+T {0.35 x 18.7 um, 19 kohm} 750 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 980 0 0 {name=r5 W=0.35 L=30.5}
 C {devices/lab_pin.sym} 720 1010 0 0 {name=l22 lab=vsw}
 C {devices/lab_pin.sym} 720 950 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 700 980 0 0 {name=l24 lab=vss}
-T {0.35 x 19.1 um, 20 kohm, vsw at 0.4 V} 750 930 0 0 0.2 0.2 {}
+T {0.35 x 31 um, 32 kohm, vsw at 0.65 V} 750 930 0 0 0.2 0.2 {}
 T {DECOUPLING, 0.8 pF PER TAP} 1160 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 100 0 0 {name=cbh W=20 L=20}
 C {devices/lab_pin.sym} 1240 70 0 0 {name=l25 lab=vbh}
 C {devices/lab_pin.sym} 1240 130 0 0 {name=l26 lab=vss}
 T {20 x 20 um, 0.8 pF} 1270 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 320 0 0 {name=cg2 W=20 L=20}
-C {devices/lab_pin.sym} 1240 290 0 0 {name=l27 lab=vg2}
-C {devices/lab_pin.sym} 1240 350 0 0 {name=l28 lab=vss}
-T {20 x 20 um, 0.8 pF} 1270 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 540 0 0 {name=cbl W=20 L=20}
 C {devices/lab_pin.sym} 1240 510 0 0 {name=l29 lab=vbl}
 C {devices/lab_pin.sym} 1240 570 0 0 {name=l30 lab=vss}

@@ -25,13 +25,12 @@ C {devices/lab_pin.sym} 400 90 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 400 110 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 200 90 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l4 lab=vbn}
-C {devices/lab_pin.sym} 400 150 0 1 {name=l5 lab=vg2}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l6 lab=vbh}
 C {devices/lab_pin.sym} 400 190 0 1 {name=l7 lab=vbl}
 C {devices/lab_pin.sym} 400 210 0 1 {name=l8 lab=vsw}
 T {ladder at about 20 uA} 220 20 0 0 0.2 0.2 {}
 T {CORE 1, LOW BAND} 820 -60 0 0 0.3 0.3 {}
-C {vco_pair.sym} 1000 150 0 0 {name=xpair1 w=4 count=6}
+C {vco_pair.sym} 1000 150 0 0 {name=xpair1 w=4 count=16}
 C {devices/lab_pin.sym} 1100 120 0 1 {name=l9 lab=t1p}
 C {devices/lab_pin.sym} 1100 140 0 1 {name=l10 lab=t1n}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l11 lab=t1n}
@@ -46,7 +45,7 @@ C {devices/lab_pin.sym} 900 450 0 0 {name=l17 lab=lb_on}
 C {devices/lab_pin.sym} 900 470 0 0 {name=l18 lab=lb_off}
 C {devices/lab_pin.sym} 1100 450 0 1 {name=l19 lab=vss}
 T {3.0 mA} 920 360 0 0 0.2 0.2 {}
-C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=46 cw=40 cf=14.7}
+C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=52 cw=21.3 cf=9}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l20 lab=t1p}
 C {devices/lab_pin.sym} 1100 750 0 1 {name=l21 lab=t1n}
 C {devices/lab_pin.sym} 900 730 0 0 {name=l22 lab=vtune}
@@ -55,7 +54,7 @@ C {devices/lab_pin.sym} 900 770 0 0 {name=l24 lab=vbl}
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l25 lab=vss}
 T {Cs three times the varactor, 2.22 to 2.86 GHz on 4 nH} 920 660 0 0 0.2 0.2 {}
 T {CORE 2, BOTH BANDS} 1520 -60 0 0 0.3 0.3 {}
-C {vco_pair.sym} 1700 150 0 0 {name=xpair2 w=4 count=12}
+C {vco_pair.sym} 1700 150 0 0 {name=xpair2 w=4 count=16}
 C {devices/lab_pin.sym} 1800 120 0 1 {name=l26 lab=t2p}
 C {devices/lab_pin.sym} 1800 140 0 1 {name=l27 lab=t2n}
 C {devices/lab_pin.sym} 1600 120 0 0 {name=l28 lab=g2p}
@@ -63,7 +62,7 @@ C {devices/lab_pin.sym} 1600 140 0 0 {name=l29 lab=g2n}
 C {devices/lab_pin.sym} 1800 160 0 1 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 1800 180 0 1 {name=l31 lab=vss}
 T {48 um per side keeps the tail out of triode at 3.5 mA} 1620 50 0 0 0.2 0.2 {}
-C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=30}
+C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=34}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l32 lab=s2}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 1600 450 0 0 {name=l34 lab=run}
@@ -77,7 +76,7 @@ C {devices/lab_pin.sym} 1600 750 0 0 {name=l39 lab=lb_on}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l40 lab=lb_off}
 C {devices/lab_pin.sym} 1800 750 0 1 {name=l41 lab=vss}
 T {0.5 mA more for gain in the low band} 1620 660 0 0 0.2 0.2 {}
-C {vco_varactor.sym} 1700 1050 0 0 {name=xvar2 count=35 cw=35 cf=13}
+C {vco_varactor.sym} 1700 1050 0 0 {name=xvar2 count=38 cw=18.2 cf=7.3}
 C {devices/lab_pin.sym} 1800 1030 0 1 {name=l42 lab=t2p}
 C {devices/lab_pin.sym} 1800 1050 0 1 {name=l43 lab=t2n}
 C {devices/lab_pin.sym} 1600 1030 0 0 {name=l44 lab=vtune}
@@ -87,22 +86,22 @@ C {devices/lab_pin.sym} 1800 1070 0 1 {name=l47 lab=vss}
 T {Cs three times the varactor, 2.77 to 3.50 GHz on 3 nH} 1620 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=rg2p W=0.35 L=50}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l48 lab=g2p}
-C {devices/lab_pin.sym} 2300 120 0 0 {name=l49 lab=vg2}
+C {devices/lab_pin.sym} 2300 120 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l50 lab=vss}
-T {0.35 x 50 um, 50 kohm gate feed} 2330 100 0 0 0.2 0.2 {}
+T {0.35 x 50 um, 50 kohm gate feed from vdd, which keeps the pair out of triode and its source high} 2330 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2550 150 0 0 {name=rg2n W=0.35 L=50}
 C {devices/lab_pin.sym} 2550 180 0 0 {name=l51 lab=g2n}
-C {devices/lab_pin.sym} 2550 120 0 0 {name=l52 lab=vg2}
+C {devices/lab_pin.sym} 2550 120 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 2530 150 0 0 {name=l53 lab=vss}
 T {matches the p side} 2580 100 0 0 0.2 0.2 {}
-C {vco_coupler.sym} 2400 450 0 0 {name=xcouplep cx=18 cy=18}
+C {vco_coupler.sym} 2400 450 0 0 {name=xcouplep cx=30 cy=30}
 C {devices/lab_pin.sym} 2500 430 0 1 {name=l54 lab=t2n}
 C {devices/lab_pin.sym} 2500 450 0 1 {name=l55 lab=g2p}
 C {devices/lab_pin.sym} 2300 430 0 0 {name=l56 lab=vsw}
 C {devices/lab_pin.sym} 2300 450 0 0 {name=l57 lab=hb_on}
 C {devices/lab_pin.sym} 2500 470 0 1 {name=l58 lab=vss}
 T {0.65 pF each, gate swing half the drain swing} 2320 360 0 0 0.2 0.2 {}
-C {vco_coupler.sym} 2400 750 0 0 {name=xcouplen cx=18 cy=18}
+C {vco_coupler.sym} 2400 750 0 0 {name=xcouplen cx=30 cy=30}
 C {devices/lab_pin.sym} 2500 730 0 1 {name=l59 lab=t2p}
 C {devices/lab_pin.sym} 2500 750 0 1 {name=l60 lab=g2n}
 C {devices/lab_pin.sym} 2300 730 0 0 {name=l61 lab=vsw}
@@ -118,11 +117,32 @@ C {devices/lab_pin.sym} 3000 150 0 0 {name=l67b lab=vsw}
 T {0.65 pF per side, tank 2 near the low band} 3020 60 0 0 0.2 0.2 {}
 T {CORE COUPLING} 2920 390 0 0 0.3 0.3 {}
 T {t1p drives the gate of the t2p device, so tank 2 follows tank 1 inverted.} 2920 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 510 0 0 {name=ccp W=12 L=12}
-C {devices/lab_pin.sym} 3000 480 0 0 {name=l68 lab=t1p}
-C {devices/lab_pin.sym} 3000 540 0 0 {name=l69 lab=g2p}
-T {0.29 pF, gate drive three quarters of tank 1 swing} 3030 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 510 0 0 {name=ccn W=12 L=12}
-C {devices/lab_pin.sym} 3250 480 0 0 {name=l70 lab=t1n}
-C {devices/lab_pin.sym} 3250 540 0 0 {name=l71 lab=g2n}
-T {matches the p side} 3280 460 0 0 0.2 0.2 {}
+C {vco_coupler.sym} 3100 560 0 0 {name=xccp cx=17 cy=17}
+C {devices/lab_pin.sym} 3200 540 0 1 {name=l68 lab=t1p}
+C {devices/lab_pin.sym} 3200 560 0 1 {name=l69 lab=g2p}
+C {devices/lab_pin.sym} 3000 540 0 0 {name=l70 lab=vsw}
+C {devices/lab_pin.sym} 3000 560 0 0 {name=l71 lab=lb_on}
+C {devices/lab_pin.sym} 3200 580 0 1 {name=l72 lab=vss}
+T {0.29 pF in series, open in the high band so that core 2 gates see no tank 1 load} 3020 460 0 0 0.2 0.2 {}
+C {vco_coupler.sym} 3100 760 0 0 {name=xccn cx=17 cy=17}
+C {devices/lab_pin.sym} 3200 740 0 1 {name=l90 lab=t1n}
+C {devices/lab_pin.sym} 3200 760 0 1 {name=l91 lab=g2n}
+C {devices/lab_pin.sym} 3000 740 0 0 {name=l92 lab=vsw}
+C {devices/lab_pin.sym} 3000 760 0 0 {name=l93 lab=lb_on}
+C {devices/lab_pin.sym} 3200 780 0 1 {name=l94 lab=vss}
+T {matches the p side} 3020 680 0 0 0.2 0.2 {}
+T {TUNING LINE DECOUPLING} 120 960 0 0 0.3 0.3 {}
+T {The varactors pump vtune at twice the tank frequency, and the source behind the pin is about 2 kohm.} 120 985 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1080 0 0 {name=cvt1 W=25 L=25}
+C {devices/lab_pin.sym} 200 1050 0 0 {name=l80 lab=vtune}
+C {devices/lab_pin.sym} 200 1110 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1080 0 0 {name=cvt2 W=25 L=25}
+C {devices/lab_pin.sym} 350 1050 0 0 {name=l82 lab=vtune}
+C {devices/lab_pin.sym} 350 1110 0 0 {name=l83 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1080 0 0 {name=cvt3 W=25 L=25}
+C {devices/lab_pin.sym} 500 1050 0 0 {name=l84 lab=vtune}
+C {devices/lab_pin.sym} 500 1110 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1080 0 0 {name=cvt4 W=25 L=25}
+C {devices/lab_pin.sym} 650 1050 0 0 {name=l86 lab=vtune}
+C {devices/lab_pin.sym} 650 1110 0 0 {name=l87 lab=vss}
+T {four 25 um squares, 5 pF, ripple of a few mV at 2f} 230 1030 0 0 0.2 0.2 {}
