@@ -26,7 +26,8 @@ rtn tn inn 50
 xbuf vddb 0 inp inn outp outn vbn run vco_buffer
 xwp outp dp 0 wire_pi
 xwn outn dn 0 wire_pi
-xdiv vddd 0 dp dn divb cml_div_load
+vsense dp dps 0
+xdiv vddd 0 dps dn divb cml_div_load
 xdivb vdd 0 divb cml_div_bias
 
 * Results only on the 2 ps grid, so window indices are times.
@@ -42,14 +43,16 @@ set step = 2e-12
 ac lin 1 3e9 3e9
 let cin = abs(imag(i(vtp) / v(inp))) / (2 * pi * 3e9) * 1e15
 set cin = "$&cin"
+let cdiv = abs(imag(i(vsense) / v(dps))) / (2 * pi * 3e9) * 1e15
+set cdiv = "$&cdiv"
 
 * DRIVEN RUNS
 * Each window starts after the settling time and holds whole cycles. The third run drives
 * 0.7 V peaks per side on vdd, the largest tank 2 swing, for the device voltages.
 save v(inp) v(inn) v(outp) v(outn) v(vddb) v(run) v(vbn) v(xbuf.sp) v(xbuf.sn) i(vbuf) i(vdiv)
 save v(xdiv.ta) v(xdiv.tb) v(xdiv.da) v(xdiv.db) v(xdiv.dc) v(xdiv.dd)
-save @m.xdiv.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdiv.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdiv.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdiv.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdiv.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdiv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdiv.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdiv.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdiv.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdiv.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 set pass = 0
 set stress = 0
@@ -103,10 +106,10 @@ foreach freq 2.4e9 3.25e9 3.25e9
   end
 
   * divider saturation, vds less vdsat
-  let sat_m1 = v(xdiv.da) - v(xdiv.ta) - @m.xdiv.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_m2 = v(xdiv.db) - v(xdiv.ta) - @m.xdiv.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_m3 = v(xdiv.dc) - v(xdiv.tb) - @m.xdiv.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-  let sat_m4 = v(xdiv.dd) - v(xdiv.tb) - @m.xdiv.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_m1 = v(xdiv.da) - v(xdiv.ta) - @m.xdiv.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let sat_m2 = v(xdiv.db) - v(xdiv.ta) - @m.xdiv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let sat_m3 = v(xdiv.dc) - v(xdiv.tb) - @m.xdiv.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let sat_m4 = v(xdiv.dd) - v(xdiv.tb) - @m.xdiv.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let sat_m5 = v(xdiv.ta) - @m.xdiv.xm5.msky130_fd_pr__nfet_01v8[vdsat]
   let sat_m6 = v(xdiv.tb) - @m.xdiv.xm6.msky130_fd_pr__nfet_01v8[vdsat]
   let low = $margin
@@ -116,6 +119,7 @@ foreach freq 2.4e9 3.25e9 3.25e9
     let low = (low + here - abs(low - here)) / 2
   end
   set margin = "$&low"
+  echo "divider saturation margin through run $pass: $margin V"
 
   * buffer device voltages, followers, run switches, sinks
   let fp_gs = v(inp) - v(outp)
@@ -168,6 +172,7 @@ if $errors = 0
   echo "div_sat_margin_v = $margin"
   echo "buffer_stress_v = $stress"
   echo "buffer_cin_ff = $cin"
+  echo "div_cin_ff = $cdiv"
   echo "buffer_off_sink_ua = $&off"
   echo "buffer_off_supply_ua = $&ioff"
 else

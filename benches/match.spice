@@ -18,8 +18,10 @@ vvt vt_set 0 0.2
 ven en_set 0 {vdd}
 vband band_set 0 {bandsel*vdd}
 
-* START-UP NOISE
-* Thermal noise of each tank, 9 pA/rtHz white up to 50 GHz, as a seeded random current.
+* START-UP KICK AND NOISE
+* A 2 mA, 0.2 ns differential pulse into each tank starts the point, as in the tune bench.
+ikick1 xdut.t1p xdut.t1n pwl(0 0 10p 2m 210p 2m 220p 0)
+ikick2 xdut.t2p xdut.t2n pwl(0 0 10p 2m 210p 2m 220p 0)
 inoise1 xdut.t1p xdut.t1n dc 0 trrandom(2 10p 0 2u 0)
 inoise2 xdut.t2p xdut.t2n dc 0 trrandom(2 10p 0 2u 0)
 
@@ -34,7 +36,9 @@ option numdgt=7
 foreach band 0 1
   alterparam bandsel=$band
   reset
-  tran 2p 80n 66n 2p
+  * A 4 ps largest step keeps frequency within 0.1% of 2 ps steps, and the
+  * 14 ns stored from 16 ns on hold a settled tone (Bench notes, Tuning points).
+  tran 4p 30n 16n 4p
   wrdata match_{$band}_0.2.txt all
   destroy all
 end

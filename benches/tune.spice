@@ -21,10 +21,23 @@ vband band_set 0 {bandsel*vdd}
 * SUPPLY CURRENT AS A NODE
 bidd idd_ma 0 v=-1000*i(vmacro)
 
-* START-UP NOISE
-* Thermal noise of each tank, 9 pA/rtHz white up to 50 GHz, as a seeded random current.
+* START-UP KICK AND NOISE
+* Each point starts from a 2 mA, 0.2 ns differential pulse into both tanks, so it settles in
+* about 16 ns. An .ic on the tanks would start the varactor gate nodes off their bias instead,
+* and those take microseconds to return. The seeded thermal noise of each tank (9 pA/rtHz
+* white up to 50 GHz) stays.
+ikick1 xdut.t1p xdut.t1n pwl(0 0 10p 2m 210p 2m 220p 0)
+ikick2 xdut.t2p xdut.t2n pwl(0 0 10p 2m 210p 2m 220p 0)
 inoise1 xdut.t1p xdut.t1n dc 0 trrandom(2 10p 0 2u 0)
 inoise2 xdut.t2p xdut.t2n dc 0 trrandom(2 10p 0 2u 0)
+
+* VTUNE HOLD
+* The switch holds vtune on its source for the first 10 ns. The growing swing moves charge out of
+* the varactors, and through the 2 kohm source alone vtune would take tens of ns to return,
+* which moves mid-band frequencies by over 0.1% in the stored window.
+shold vt_set vtune hold 0 hold_switch
+vhold hold 0 pwl(0 1 10n 1 10.1n 0)
+.model hold_switch sw(vt=0.5 ron=20 roff=1e12)
 
 * SAVED NODES
 * Every terminal of the core's and buffer's devices, for the stress figure.
@@ -49,7 +62,9 @@ foreach band 0 1
     alterparam bandsel=$band
     alterparam vt=$vtune
     reset
-    tran 2p 80n 66n 2p
+    * A 4 ps largest step keeps frequency within 0.1% of 2 ps steps, and the
+    * 14 ns stored from 16 ns on hold a settled tone (Bench notes, Tuning points).
+    tran 4p 30n 16n 4p
     wrdata tune_{$band}_{$vtune}.txt all
     destroy all
   end

@@ -183,6 +183,15 @@ def swing(t, vp, vn, t_start, t_stop=None, window_hz=(0.0, math.inf), ripple=0.1
     return measured.vppd
 
 
+def peak_to_peak(t, v, t_start=None, t_stop=None):
+    """Highest less lowest sample of v between t_start and t_stop (seconds), drift included."""
+    t, v = check_trace(t, v)
+    t, (v,) = _window(t, (v,), t_start, t_stop)
+    if t.size < 2:
+        raise MeasureError(f"{t.size} samples in the window, no peak-to-peak")
+    return float(np.max(v) - np.min(v))
+
+
 # SETTLING
 
 def settle_time(t, vp, vn, t_event, window_hz, min_vppd=0.4, frac=0.9, tail_ns=20.0,

@@ -6,7 +6,7 @@ import numpy as np
 
 from edevo import bands
 from edevo.cli import elapsed_seconds, figure, run
-from edevo.measure import kvco_max, overlap_pct, swing, tone, worst
+from edevo.measure import kvco_max, overlap_pct, peak_to_peak, swing, tone, worst
 from edevo.netlist import mos_devices, peak_stress
 from edevo.wave import MeasureError, read_wave
 
@@ -14,7 +14,6 @@ VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 BANDS = {0: "low", 1: "high"}
 FOLLOW_TOLERANCE = 2e-3  # tank 2 must track tank 1 in the low band
 STRESSED = ("xdut.xcore.", "xdut.xbuf.")
-RECORD_NS = 80.0  # length of each transient in the deck
 
 
 def label(vtune):
@@ -32,12 +31,13 @@ def point_file(folder, band, vtune):
 
 def measure_point(path, band, vtune, devices):
     wave = read_wave(path, required=("time", "outp", "outn", "idd_ma", "xdut.t1p", "xdut.t1n",
-                                     "xdut.t2p", "xdut.t2n"), repeated_scale=True)
+                                     "xdut.t2p", "xdut.t2n", "vtune"), repeated_scale=True)
     t = wave["time"]
     start = t[0]
     window = bands.window(band, vtune)
-    result = {"stress": peak_stress(devices, wave)}
+    result = {"stress": peak_stress(devices, wave), "simulated_ns": t[-1] * 1e9}
     result["idd_ma"] = float(np.trapezoid(wave["idd_ma"], t) / (t[-1] - t[0]))
+    result["vtune_ripple"] = peak_to_peak(t, wave["vtune"])
 
     vout = swing(t, wave["outp"], wave["outn"], start, window_hz=window)
     tank1 = swing(t, wave["xdut.t1p"], wave["xdut.t1n"], start, window_hz=window)
@@ -83,6 +83,7 @@ def main(argv):
         figure(f"{name}_tank2_mvppd", point["tank2"], 1e3, 1)
         figure(f"{name}_idd_ma", point["idd_ma"], 1.0, 3)
         figure(f"{name}_stress_v", point["stress"][0], 1.0, 3)
+        figure(f"{name}_vtune_ripple_mv", point["vtune_ripple"], 1e3, 2)
 
     # BANDS
     low = [points[0, vtune]["freq"] for vtune in VTUNE]
@@ -106,10 +107,14 @@ def main(argv):
     peak, device, pair = max(point["stress"] for point in points.values())
     print(f"stress worst device: {device} {pair}")
     figure("stress_max_v", peak, 1.0, 4)
+    figure("vtune_ripple_max_mv", worst([point["vtune_ripple"] for point in points.values()],
+                                        pick=max), 1e3, 2)
 
+    # The unsaved start of each transient counts, so a record's length is its last time.
     elapsed = elapsed_seconds(folder / "run.log")
     if elapsed is not None:
-        figure("tune_run_s_per_ns", elapsed / (len(points) * RECORD_NS), 1.0, 4)
+        simulated_ns = sum(point["simulated_ns"] for point in points.values())
+        figure("tune_run_s_per_ns", elapsed / simulated_ns, 1.0, 4)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edevo import bands, match, mode, startup
+from edevo import bands, match, mode, startup, tune
 from edevo.cli import run
 from edevo.wave import MeasureError
 
@@ -271,7 +271,7 @@ def test_mode_needs_every_edge(tmp_path, capsys):
 # MATCH BENCH
 
 def match_point(folder, band, vtune, vppd, freq=None):
-    t = grid(66e-9, 80e-9)
+    t = grid(16e-9, 30e-9)
     freq = bands.typical_hz(band, vtune) if freq is None else freq
     wave = 0.25 * vppd * np.sin(2 * np.pi * freq * t + 0.3)
     tank1 = 3 * wave if band == 0 else 0 * wave
@@ -308,3 +308,74 @@ def test_match_missing_point_fails(tmp_path):
     assert failed.returncode == 2
     assert failed.stderr.startswith("error: ") and "no waveform" in failed.stderr
     assert "vout_min_mvppd" not in failed.stdout
+
+
+# TUNE BENCH
+
+TUNE_DECK = """* tune deck as signoff writes it, cut down to one core device
+.subckt vco vdd vss vtune
+xcore t1p t1n vss core
+.ends vco
+.subckt core p n vss
+xm p n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends core
+xdut vddm 0 vtune vco
+.control
+tran 2p 30n 16n 2p
+.endc
+.end
+"""
+
+
+def tune_point(folder, band, vtune, ripple, freq=None):
+    # The deck stores 16 to 30 ns of each 30 ns transient.
+    t = grid(16e-9, 30e-9)
+    freq = bands.typical_hz(band, vtune) if freq is None else freq
+    wave = 0.25 * 0.7 * np.sin(2 * np.pi * freq * t + 0.3)
+    tank1 = 3 * wave if band == 0 else 0.02 * wave
+    write_wave(folder / f"tune_{band}_{vtune:g}.txt", {
+        "time": t, "outp": 1.1 + wave, "outn": 1.1 - wave, "idd_ma": 7.5,
+        "xdut.t1p": VDD + tank1, "xdut.t1n": VDD - tank1,
+        "xdut.t2p": VDD + 2 * wave, "xdut.t2n": VDD - 2 * wave,
+        "vtune": vtune + 0.5 * ripple * np.cos(2 * np.pi * 2 * freq * t),
+    })
+
+
+def tune_run(folder, ripples, elapsed_s=240.0):
+    (folder / "run.sp").write_text(TUNE_DECK)
+    (folder / "run.log").write_text(f"Total elapsed time (seconds) = {elapsed_s}\n")
+    for (band, vtune), ripple in ripples.items():
+        tune_point(folder, band, vtune, ripple)
+
+
+RIPPLES = {(band, vtune): 0.010 + 0.002 * k for band in (0, 1)
+           for k, vtune in enumerate(tune.VTUNE)}
+
+
+def test_tune_ripple_and_rate(tmp_path, capsys):
+    ripples = dict(RIPPLES)
+    ripples[1, 0.6] = 0.0712
+    tune_run(tmp_path, ripples)
+    code, figures, _ = run_post(tune, tmp_path, capsys)
+    assert code == 0
+    assert figures["tune_low_0v2_vtune_ripple_mv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["tune_low_1v6_vtune_ripple_mv"] == pytest.approx(24.0, abs=0.05)
+    assert figures["tune_high_0v6_vtune_ripple_mv"] == pytest.approx(71.2, abs=0.05)
+    assert figures["vtune_ripple_max_mv"] == pytest.approx(71.2, abs=0.05)
+    assert figures["tune_high_1v6_f_ghz"] == pytest.approx(bands.TYPICAL_GHZ[1][-1], rel=1e-4)
+    assert figures["vout_min_mvppd"] == pytest.approx(700, rel=5e-3)
+    # 16 points of 30 ns each in 240 s
+    assert figures["tune_run_s_per_ns"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_tune_missing_vtune_column(tmp_path, capsys):
+    tune_run(tmp_path, RIPPLES)
+    path = tmp_path / "tune_0_0.8.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    keep = [k for k, name in enumerate(header) if name != "vtune"]
+    np.savetxt(path, data[:, keep], fmt="%.9e", header=" ".join(header[k] for k in keep),
+               comments="")
+    code, figures, err = run_post(tune, tmp_path, capsys)
+    assert code == 2 and "vtune" in err and not figures

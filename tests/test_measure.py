@@ -12,6 +12,7 @@ from edevo.measure import (
     envelope,
     kvco_max,
     overlap_pct,
+    peak_to_peak,
     settle_time,
     swing,
     tone,
@@ -309,3 +310,24 @@ def test_cli_subprocess(tmp_path):
                             capture_output=True, text=True, cwd=ROOT)
     assert passed.returncode == 0, passed.stderr
     assert "freq_ghz=2.5000" in passed.stdout
+
+
+
+# PEAK TO PEAK
+
+def test_peak_to_peak_of_ripple():
+    # At 5 GHz on the 2 ps grid the crests fall on samples, so 35 mV peaks give exactly 70 mV.
+    t = grid(14e-9)
+    v = 0.2 + 0.035 * np.sin(2 * np.pi * 5e9 * t)
+    assert peak_to_peak(t, v) == pytest.approx(0.070, abs=1e-12)
+
+    spiked = v.copy()
+    spiked[t < 0.5e-9] = 0.5
+    assert peak_to_peak(t, spiked, t_start=1e-9) == pytest.approx(0.070, abs=1e-12)
+    assert peak_to_peak(t, spiked) == pytest.approx(0.5 - 0.165, abs=1e-12)
+
+    drift = 0.8 + 1e6 * t
+    assert peak_to_peak(t, drift, 2e-9, 12e-9) == pytest.approx(0.010, abs=1e-9)
+    assert peak_to_peak(t, 0 * t + 0.8) == 0.0
+    with pytest.raises(MeasureError, match="no peak-to-peak"):
+        peak_to_peak(t, v, 3e-9, 3.001e-9)

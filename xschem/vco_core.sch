@@ -145,4 +145,40 @@ C {devices/lab_pin.sym} 500 1110 0 0 {name=l85 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1080 0 0 {name=cvt4 W=25 L=25}
 C {devices/lab_pin.sym} 650 1050 0 0 {name=l86 lab=vtune}
 C {devices/lab_pin.sym} 650 1110 0 0 {name=l87 lab=vss}
-T {four 25 um squares, 5 pF, ripple of a few mV at 2f} 230 1030 0 0 0.2 0.2 {}
+T {sixteen 25 um squares, 20 pF, about 9 mV of ripple at 2f at worst} 230 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1080 0 0 {name=cvt5 W=25 L=25}
+C {devices/lab_pin.sym} 800 1050 0 0 {name=l208 lab=vtune}
+C {devices/lab_pin.sym} 800 1110 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 1080 0 0 {name=cvt6 W=25 L=25}
+C {devices/lab_pin.sym} 950 1050 0 0 {name=l210 lab=vtune}
+C {devices/lab_pin.sym} 950 1110 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1080 0 0 {name=cvt7 W=25 L=25}
+C {devices/lab_pin.sym} 1100 1050 0 0 {name=l212 lab=vtune}
+C {devices/lab_pin.sym} 1100 1110 0 0 {name=l213 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 1080 0 0 {name=cvt8 W=25 L=25}
+C {devices/lab_pin.sym} 1250 1050 0 0 {name=l214 lab=vtune}
+C {devices/lab_pin.sym} 1250 1110 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1280 0 0 {name=cvt9 W=25 L=25}
+C {devices/lab_pin.sym} 200 1250 0 0 {name=l216 lab=vtune}
+C {devices/lab_pin.sym} 200 1310 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1280 0 0 {name=cvt10 W=25 L=25}
+C {devices/lab_pin.sym} 350 1250 0 0 {name=l218 lab=vtune}
+C {devices/lab_pin.sym} 350 1310 0 0 {name=l219 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1280 0 0 {name=cvt11 W=25 L=25}
+C {devices/lab_pin.sym} 500 1250 0 0 {name=l220 lab=vtune}
+C {devices/lab_pin.sym} 500 1310 0 0 {name=l221 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1280 0 0 {name=cvt12 W=25 L=25}
+C {devices/lab_pin.sym} 650 1250 0 0 {name=l222 lab=vtune}
+C {devices/lab_pin.sym} 650 1310 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1280 0 0 {name=cvt13 W=25 L=25}
+C {devices/lab_pin.sym} 800 1250 0 0 {name=l224 lab=vtune}
+C {devices/lab_pin.sym} 800 1310 0 0 {name=l225 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 1280 0 0 {name=cvt14 W=25 L=25}
+C {devices/lab_pin.sym} 950 1250 0 0 {name=l226 lab=vtune}
+C {devices/lab_pin.sym} 950 1310 0 0 {name=l227 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1280 0 0 {name=cvt15 W=25 L=25}
+C {devices/lab_pin.sym} 1100 1250 0 0 {name=l228 lab=vtune}
+C {devices/lab_pin.sym} 1100 1310 0 0 {name=l229 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 1280 0 0 {name=cvt16 W=25 L=25}
+C {devices/lab_pin.sym} 1250 1250 0 0 {name=l230 lab=vtune}
+C {devices/lab_pin.sym} 1250 1310 0 0 {name=l231 lab=vss}
