@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault found in the architecture's review, with the test or run that covers it and its state today. Figures come from the schematic with estimated wire loads, through ``signoff run signoff/vco.toml`` (the tune bench at tt, ss_cold and ff_hot).
+Each row is a fault found in the architecture's reviews, with the test or run that covers it and its state today. Figures come from the schematic with estimated wire loads, through ``signoff sim signoff/vco.toml BENCH --corner C`` or ``signoff run signoff/vco.toml`` at tt, ss_cold and ff_hot, unless a row says otherwise. The crossings outside CI are in the crossing notes.
 
 .. list-table::
    :header-rows: 1
@@ -15,15 +15,15 @@ Each row is a fault found in the architecture's review, with the test or run tha
    * - 1
      - PMOS band switch gate-source reaches 2.1 to 2.3 V in the high band
      - device limit
-     - NMOS switch between two MIMs, biased near 0.4 V; the Csw switch also sits between its two plates at 0.4 V
+     - NMOS switch between two MIMs, its channel biased at vsw (0.65 V); the Csw and Cc switches sit the same way
      - tune bench stress_max_v, both bands, every corner (row device_stress)
      - met, see the README's results table
    * - 2
      - switch on-resistance pulls the high band's top edge below 3.25 GHz
      - band coverage
      - NMOS switch sized as a tank element
-     - f_high_ghz at the corners, and a one-off AC loop-gain run of core 2
-     - f_high_ghz met at every corner; the AC loop-gain run is not done (pending)
+     - f_high_ghz at the corners, and a one-off AC loop-gain run of core 2 against an ideal switch
+     - f_high_ghz met at every corner. The one-off run (design notes, start-up margin) gives core 2 a loop gain of 2.61 at ss_cold and 2.38 at ff_hot, against 2.5 asked there, and a pull of 6.5% and 4.5% against an ideal switch, against 1% asked. The switch's own capacitance sets the pull and a wider switch lowers the loop gain, so the 20 um switch stays and this stays open in the pending list (review-2). The loop_gain row (at least 2) is met
    * - 3
      - tank 2 far above the low-band signal, output under 400 mVppd
      - output row
@@ -90,3 +90,33 @@ Each row is a fault found in the architecture's review, with the test or run tha
      - each varactor gate resistor 1 Mohm, bias ladder left on when en is 0, FM noise in the model
      - varactor_gate_noise row (.noise of a gate node), the model's FM term, the startup bench
      - 6.5 to 7.0 nV/rtHz at 1 MHz, about -113 dBc/Hz for four nodes by hand (design notes); start-up met at every corner with the ladder always on; the model's FM term is pending
+   * - third review, 14
+     - core 2's loop gain at the bottom of the high band is only 1.2 to 1.4, and the high band does not start at ff_hot with 30% less tail current
+     - start-up margin
+     - Cc opens in the high band, Cx and Cy 1.8 pF, pairs 64 um, tail 2 3.4 mA, L2 3.3 nH (design notes, start-up margin)
+     - loop-gain bench, project row loop_gain (at least 2 at the CI corners), and the crossing runs
+     - loop gain 2.50 (tt), 2.61 (ss_cold), 2.30 (ff_hot), the smaller of the two cores; the crossings are in the crossing notes
+   * - third review, 15
+     - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
+     - start-up margin, phase-noise Q
+     - every varactor finger's poly contacted at both ends; 120 ohm per finger estimated and added as the tank loss it gives in the loop-gain bench
+     - loop_gain row; the model's tank Q (not built yet)
+     - included in the loop-gain figures above; the AC run of one varactor group against vtune is not made
+   * - third review, 16
+     - the lumped inductor has no capacitance, which takes about 2% off the high band's top edge
+     - band coverage
+     - vco_ind carries port-to-substrate and across-winding capacitance scaled from the kit's spirals; the fixed tank MIMs shrank and the arrays grew
+     - tune bench at every corner; inductor test (tests/test_inductor.py)
+     - f_high_ghz 3.477 (tt), 3.556 (ss_cold), 3.380 (ff_hot) GHz on the schematic with the inductor capacitance in
+   * - third review, 17
+     - vtune carries 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm
+     - frequency and Kvco error, FM sidebands
+     - 20 pF of MIM on vtune inside the core
+     - tune bench prints the vtune ripple at every point (vtune_ripple_max_mv)
+     - at most 11.9 (tt), 14.7 (ss_cold) and 12.5 (ff_hot) mVpp
+   * - third review, 18
+     - the coupling switch's gate-drain voltage reaches 1.946 V at ff, 1.89 V and -40 C
+     - device limit
+     - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
+     - stress_max_v at the CI corners and at every crossing
+     - 1.801 (tt), 1.832 (ss_cold), 1.891 (ff_hot) V, where 1.891 V is a tail switch with its gate at vdd and the supply itself; the crossings are in the crossing notes

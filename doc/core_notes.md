@@ -2,28 +2,38 @@
 
 ## Topology
 
-The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on the 4 nH tank (t1p, t1n) and runs only in the low band. Core 2 sits on the 3 nH tank (t2p, t2n), which is the output in both bands. Its gates are biased at vg2 through 50 kohm poly resistors and cross-coupled through Cx, an nfet band switch and Cy in series. The band switch closes in the high band, so core 2 oscillates on its own. In the low band it opens, core 2 becomes a tuned amplifier driven by core 1 through Cc (t1p to g2p, t1n to g2n), and Csw pulls tank 2 down towards the low-band signal.
+The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on the 4 nH tank (t1p, t1n) and runs only in the low band. Core 2 sits on the 3.3 nH tank (t2p, t2n), which is the output in both bands. Its gates are fed from vdd through 50 kohm poly resistors and cross-coupled through Cx, an nfet switch and Cy in series (vco_coupler, closed on hb_on). In the high band core 2 oscillates on its own. In the low band the cross-coupling opens, core 2 becomes a tuned amplifier driven by core 1 through Cc, and Csw pulls tank 2 down towards the low-band signal.
 
-Every tail mirrors the 100 uA reference (one 8/0.5 um unit per 100 uA). A tail is switched off by pulling its mirror gate low, so no switch sits in the current path. Tail 2 has two segments: 3.0 mA on run and 0.5 mA more on lb_on. The resistor ladder from vdd (about 20 uA) has no enable, so the 1 Mohm varactor gate feeds are settled when a core starts.
+Cc is a vco_coupler too (two MIMs in series with an nfet switch between them, closed on lb_on). In the high band it opens, so core 2's gates do not see tank 1 through Cc. With a plain Cc the gate load was about 0.4 pF, mostly Cc, and the cross-coupling ratio only about 0.5.
 
-Csw is one MIM per side of tank 2, and its switch (80/0.15 um) sits between the two bottom plates, which 50 kohm resistors hold at vsw (0.4 V). The switch's channel therefore sits near 0.4 V, and its gate at vdd sees about 1.5 V instead of vdd.
+Every tail mirrors the 100 uA reference (one 8/0.5 um unit per 100 uA). A tail is switched off by pulling its mirror gate low, so no switch sits in the current path. Tail 2 has two segments: 3.4 mA on run and 0.5 mA more on lb_on. The resistor ladder from vdd (about 21 uA) has no enable, so the 1 Mohm varactor gate feeds are settled when a core starts.
+
+Every switch channel (Cx to Cy, Cc, Csw) sits at vsw, 0.65 V, held by 50 kohm resistors on both sides. The switch gates swing between vss and vdd, so the channel bias sets the largest gate-source and gate-drain voltage of each switch, and 0.65 V keeps them under 1.92 V with the larger coupling swing.
+
+vtune is decoupled inside the core by 20 pF of MIM to vss, because the varactors pump the tuning line at twice the tank frequency and the loop filter's source resistance is about 2 kohm.
 
 ## Sizes
 
 | Part | Size | Reason |
 | --- | --- | --- |
-| core 1 pair | 24/0.15 um per side, 6 fingers | switches the 3.0 mA tail fully |
-| core 2 pair | 48/0.15 um per side, 12 fingers | keeps the tail out of triode at 3.5 mA |
+| core 1 pair | 64/0.15 um per side, 16 fingers | loop gain of 2 at the bottom of the low band, hot corners |
+| core 2 pair | 64/0.15 um per side, 16 fingers | loop gain of 2 at the bottom of the high band, hot corners |
 | tail 1 | 30 units of 8/0.5 um | 3.0 mA |
-| tail 2 | 30 units on run, 5 more on lb_on | 3.0 mA in the high band, 3.5 mA in the low band |
+| tail 2 | 34 units on run, 5 more on lb_on | 3.4 mA in the high band, 3.9 mA in the low band |
 | varactor unit | nfet_01v8 5/0.5 um | short channel for Q |
-| array 1 | 46 units per group, Cs 40 x 40 um, fixed 15 x 15 um across the tank | low band |
-| array 2 | 35 units per group, Cs 35 x 35 um, fixed 12.8 x 12.8 um | high band |
-| Cx, Cy | 18 x 18 um each | gate swing about half the drain swing |
+| array 1 | 52 units per group, Cs four 21.3 um squares, fixed 9 x 9 um across the tank | low band |
+| array 2 | 38 units per group, Cs four 18.2 um squares, fixed 7.3 x 7.3 um | high band |
+| Cx, Cy | 30 x 30 um each, 20/0.15 um switch | cross-coupling ratio about 0.85 |
+| Cc | 17 x 17 um each side of a 20/0.15 um switch, per side | 0.29 pF in series, as before |
 | Csw | 18 x 18 um per side, 80/0.15 um switch across the plates | tank 2 near the low-band signal |
-| Cc | 12 x 12 um per side | gate drive about three quarters of tank 1's swing |
-| ladder | vbh 1.65 V, vg2 1.55 V, vbl 1.2 V, vsw 0.4 V | 0.8 pF decoupling per tap |
+| core 2 gate feed | 0.35 x 50 um from vdd | keeps core 2's source high, so its drain-source peak stays under 1.92 V |
+| vtune decoupling | sixteen 25 um squares, 20 pF | ripple of about 12 mVpp at worst |
+| ladder | vbh 1.48 V, vbl 1.03 V, vsw 0.65 V at 1.8 V | 0.8 pF decoupling per tap |
 | reference filter | 2 kohm, 0.8 pF | corner near 25 MHz with the tail gates on it |
 | tail gate switch | 8/0.15 um per tail | passes vbn quickly at ss_cold |
 
-vg2 sits at 1.55 V, above the plan's 1.3 V, because it raises core 2's source node and so lowers the pair's drain-source peak. At ss_cold and vtune 1.6 V the high band swings the most, and there the peak set the limit.
+The varactor groups sit 0.15 V lower than before (vbh 1.48 V, vbl 1.03 V), because the larger high-band swing drove a varactor's gate-source voltage to 1.98 V at ff_hot and vtune 0.2 V with vbh at 1.65 V.
+
+## Loop gain
+
+The loop-gain bench (`benches/loop_gain.spice`) injects an AC current across one tank and reads the differential admittance at the running tank's resonance twice: with the tails on, and with every tail off (one ohm on iref) and the switches unchanged. The loop gain is 1 - G_on/G_off, the core's negative conductance over the tank's loss. The bench adds each varactor array's estimated loss across its tank as a resistor, because the kit's nfet_01v8 has no gate or channel resistance: 120 ohm per 5/0.5 um finger (about 40 ohm of gate poly contacted at both ends and 40 to 80 ohm of channel) in series with 24 fF at vtune 0.2 V. This is an estimate from the drawn size, not an extracted figure.

@@ -4,14 +4,30 @@
 
 - Every cell is an xschem schematic under `xschem/`, netlisted by make into `build/xschem/`. Matched devices use fingers (nf) instead of m copies, so each draws its own mismatch.
 - Each varactor gate resistor is 1 Mohm (res_high_po, 0.35 x 1004 um), not 100 kohm, so that the four gate resistors' FM noise stays well under the phase-noise row. The bias ladder has no enable switch, so the varactor gate nodes are settled when en rises.
-- Tail 2 is split in two. A 3.0 mA segment follows run and a 0.5 mA segment follows lb_on, so core 2 runs at 3.0 mA in the high band and 3.5 mA as the low-band amplifier. At 3.5 mA in the high band the tank swung 2.95 Vppd at vtune 1.6 V and the pair's drain-source voltage reached 1.944 V at tt. At 2.5 mA the high band barely oscillated at ff_hot and vtune 0.2 V (289 mVppd on tank 2).
-- vg2 is 1.55 V, not 1.3 V. With 3.0 mA and vg2 at 1.45 V the pair's drain-source peak reached 1.979 V at ss_cold and vtune 1.6 V. The higher gate bias lifts the source node by about 0.08 V there.
-- The Csw switch sits between the two Csw bottom plates, which 50 kohm resistors hold at vsw (0.4 V), instead of one switch from each plate to vss. With the channel on vss and the gate at vdd, the gate-drain voltage reached 1.965 V at ff_hot (40 um switches) and 1.940 V (80 um), because the drain dips below ground with the tank swing. With the channel at 0.4 V the same gate sees about 1.5 V. Biasing the plates also keeps the open switch's junctions from forward bias in the high band.
-- Core 2's cross-coupling capacitors are 0.65 pF each (Cx and Cy, 18 x 18 um). With 0.39 and 0.29 pF the gate swing was only 0.37 of the drain swing, and at 2.5 mA the high band did not start at vtune 0.2 V. At 0.65 pF the ratio is 0.50 to 0.52.
-- Each varactor's series capacitor is at least three times the varactor's largest capacitance (40 x 40 um for 46 units in array 1, 35 x 35 um for 35 units in array 2). Array 2's fixed capacitor went from 14.3 to 12.8 um to keep the high band's top edge above 3.25 GHz at ff_hot with the larger series capacitors and the wider Csw switch.
+- Tail 2 is split in two. A 3.4 mA segment follows run and a 0.5 mA segment follows lb_on, so core 2 runs at 3.4 mA in the high band and 3.9 mA as the low-band amplifier.
+- Core 2's gates are fed from vdd through 50 kohm, not from a ladder tap at 1.3 V. The gate bias sets core 2's source node, and with the larger high-band swing the pair's drain-source peak reached 1.954 V at ss_cold and vtune 1.6 V with the gates at 1.55 V.
+- Every switch channel sits at vsw (0.65 V). The Csw switch sits between the two Csw bottom plates, which 50 kohm resistors hold at vsw, instead of one switch from each plate to vss. With the channel on vss and the gate at vdd, the gate-drain voltage reached 1.965 V at ff_hot, because the drain dips below ground with the tank swing. The coupling switches (Cx to Cy, Cc) see the same, and at vsw 0.4 V the high-band coupling switch reached 2.13 V of gate-source voltage at ff_hot once Cx and Cy were enlarged.
+- Core 2's cross-coupling capacitors are 1.8 pF each (Cx and Cy, 30 x 30 um), and Cc opens through its own switch in the high band. See the start-up margin below.
+- Both pairs are 64/0.15 um per side and the tanks are 4.0 nH (core 1) and 3.3 nH (core 2). The larger core 2 inductor raises tank 2's parallel resistance at the bottom of the high band, where the loop gain is least.
+- Each inductor carries port-to-substrate and across-winding capacitance scaled from the kit's spiral models, 159 and 41 fF at 3 nH, 230 and 63 fF at 4 nH (and 180 and 48 fF at 3.3 nH). The fixed tank MIMs shrank to 9 and 7.3 um squares to make room for it.
+- Each varactor's series capacitor is four MIM units (21.3 um squares for 52 units in array 1, 18.2 um squares for 38 units in array 2), because the kit's MIM generator stops at 30 um a side. The arrays grew from 46 and 35 units so that the bands overlap by 7% with the inductor capacitance in.
+- vtune is decoupled by 20 pF of MIM inside the core. With none the vtune pin carried 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm, with 5 pF still 37 mVpp, and with 20 pF at most about 12 mVpp at tt (tune bench, vtune_ripple_max_mv).
 - The output followers sit in isolated p-wells with their bodies on their sources (see the buffer notes). With the body on vss the output common mode fell to 0.90 V at ss_cold.
 
 - The mirror gate filter is 2 kohm with 0.8 pF, not 10 kohm, and each tail's gate switch is 8/0.15 um, not 1/0.15 um. See the start-up failure below.
+
+## Start-up margin
+
+The whole circuit met every row at the three corners with core 2's small-signal loop gain at only about 1.2 to 1.4 at the bottom of the high band, so a loss of 15 to 20% from layout or silicon would have stopped it. The loop-gain bench measured 1.09 at tt and 1.00 at ff_hot for that design, with the varactors' estimated series resistance included, and 1.53 and 1.39 for core 1. Core 2's gate node carried Cc (0.29 pF to tank 1) besides the pair, so the cross-coupling divider gave only about half the drain swing to the gates.
+
+- Cc now opens in the high band (a vco_coupler on lb_on), which alone took core 2's loop gain at ff_hot from 1.0 to 2.0 with Cx and Cy at 24 um and core 1's pair at 48 um.
+- Cx and Cy went to 30 um, both pairs to 64 um, tail 2 to 3.4 mA and L2 to 3.3 nH. Each step added 3 to 10%, and wider pairs added little beyond 64 um because their gate capacitance lowers the divider ratio.
+- A wider coupling switch does not help. At ff_hot 40 um gave 2.37 and 80 um 2.23 against 2.38 at 20 um, because the switch's own capacitance loads the divider.
+- The loop gain falls as the bottom of the high band moves down, since the inductor's parallel resistance grows with frequency at a fixed series resistance. The band placement therefore trades overlap against core 2's margin.
+
+`signoff sim signoff/vco.toml loop_gain` now gives 2.50 at tt, 2.61 at ss_cold and 2.30 at ff_hot (the smaller core, schematic with estimated wire loads). The crossings are recorded in the crossing notes.
+
+The band switch's pull was checked once against an ideal switch in the same AC run, by replacing the high-band coupling switch with 1 mohm in a copy of the run's netlist. Core 2's resonance at vtune 0.2 V moved from 2.673 to 2.846 GHz at ss_cold (6.5%) and from 2.611 to 2.729 GHz at ff_hot (4.5%), and its loop gain from 2.61 to 3.36 and 2.38 to 2.83. Most of the pull comes from the switch's own capacitance, so it is part of the tank that the tune bench measures, and the band edges and the loop_gain row hold with it.
 
 ## Varactor gate noise
 
