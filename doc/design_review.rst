@@ -100,8 +100,8 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
      - start-up margin, phase-noise Q
      - every varactor finger's poly contacted at both ends; 120 ohm per finger estimated and added as the tank loss it gives in the loop-gain bench
-     - loop_gain row; the model's tank Q (not built yet)
-     - included in the loop-gain figures above; the AC run of one varactor group against vtune is not made
+     - loop_gain row; the varactor_q bench (AC run of array 2 against vtune at 2.7 GHz with the estimated resistance); the model's tank Q (not built yet)
+     - included in the loop-gain figures above. The varactor_q bench gives an array branch Q (Cs in series with the varactor) of 28 to 38 at tt, at least 29.6 at ss_cold and 27.0 at ff_hot; by hand 120 ohm per finger in series with 0.6 pF per group gives 31 at vtune 0.2 V. The varactor alone, without Cs, has the review's 12 to 27
    * - third review, 16
      - the lumped inductor has no capacitance, which takes about 2% off the high band's top edge
      - band coverage
