@@ -101,7 +101,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - start-up margin, phase-noise Q
      - every varactor finger's poly contacted at both ends; 120 ohm per finger estimated and added as the tank loss it gives in the loop-gain bench
      - loop_gain row; the varactor_q bench (AC run of array 2 against vtune at 2.7 GHz with the estimated resistance); the model's tank Q (not built yet)
-     - included in the loop-gain figures above. The varactor_q bench gives an array branch Q (Cs in series with the varactor) of 28 to 38 at tt, at least 29.6 at ss_cold and 27.0 at ff_hot; by hand 120 ohm per finger in series with 0.6 pF per group gives 31 at vtune 0.2 V. The varactor alone, without Cs, has the review's 12 to 27
+     - included in the loop-gain figures above. The varactor_q bench gives an array branch Q (Cs in series with the varactor) of 28 to 38 at tt, at least 29.6 at ss_cold and 27.0 at ff_hot; by hand 120 ohm per finger in series with 0.6 pF per group gives 31 at vtune 0.2 V. The review's 12 to 27 is for the varactor alone, without Cs, which this run does not measure
    * - third review, 16
      - the lumped inductor has no capacitance, which takes about 2% off the high band's top edge
      - band coverage
