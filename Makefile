@@ -5,6 +5,7 @@ BENCHES := tune startup mode match
 
 include mk/logic.mk
 include mk/xschem.mk
+include mk/crossings.mk
 
 .PHONY: all netlists test clean
 
