@@ -35,7 +35,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - Kvco row
      - two groups with gate biases 0.45 V apart
      - kvco_max_ghz_v at every corner, and a one-off 50 mV vtune sweep
-     - kvco row met at every corner; the 50 mV sweep is not run (pending)
+     - kvco row met at every corner. The 50 mV sweep (``make kvco-fine``, crossing notes) gives at most 0.86 GHz/V at tt and 1.00 GHz/V at ss_cold, 7% above the eight-point grid
    * - 5
      - varactor gate on the tank sees over 1.95 V at vtune 0.2 V
      - device limit
@@ -77,7 +77,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - untested corner
      - sf, fs and passive crossings run outside CI
      - crossing runs
-     - pending
+     - run once outside CI (``make crossings``, crossing notes): every band, overlap, Kvco, swing, stress, start-up and loop-gain figure holds at sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, and ss and ff with the other passive corner, on the schematic
    * - 12
      - mirror gate settles in 60 ns at ss_cold, not 50 ns
      - cosmetic
@@ -95,7 +95,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - start-up margin
      - Cc opens in the high band, Cx and Cy 1.8 pF, pairs 64 um, tail 2 3.4 mA, L2 3.3 nH (design notes, start-up margin)
      - loop-gain bench, project row loop_gain (at least 2 at the CI corners), and the crossing runs
-     - loop gain 2.50 (tt), 2.61 (ss_cold), 2.30 (ff_hot), the smaller of the two cores; the crossings are in the crossing notes
+     - loop gain 2.50 (tt), 2.61 (ss_cold), 2.30 (ff_hot), the smaller of the two cores; at the crossings at least 2.15 (high band, ss at 1.71 V and 85 C)
    * - third review, 15
      - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
      - start-up margin, phase-noise Q
@@ -119,4 +119,4 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - device limit
      - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
      - stress_max_v at the CI corners and at every crossing
-     - 1.801 (tt), 1.832 (ss_cold), 1.891 (ff_hot) V, where 1.891 V is a tail switch with its gate at vdd and the supply itself; the crossings are in the crossing notes
+     - 1.801 (tt), 1.832 (ss_cold), 1.891 (ff_hot) V, where 1.891 V is a tail switch with its gate at vdd and the supply itself; at the crossings at most 1.892 V (crossing notes)
