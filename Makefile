@@ -6,6 +6,7 @@ BENCHES := tune startup mode match
 include mk/logic.mk
 include mk/xschem.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all netlists test clean
 
@@ -13,7 +14,7 @@ include mk/crossings.mk
 all: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/vco.toml $$bench --corner tt || exit 1; done
 
-netlists: logic xschem
+netlists: logic xschem layout extracted
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -13,10 +13,10 @@ Edevo small-signal loop gain of each core at the bottom of its band
 * taken as 120 ohm in series with 24 fF at vtune 0.2 V. Each group's branch is Cs (four cw squares
 * at 2 fF/um2) in series with count fingers, so G = (w Cser)^2 Rfinger/count per group and side.
 .param rfinger=120 cfinger=24f cmim=2f
-.param count1=52 cw1=21.3 count2=38 cw2=18.2
+.param count1=58 cw1=22.5 count2=26 cw2=15.1
 .param cs1={4*cw1*cw1*cmim} cv1={count1*cfinger} cser1={cs1*cv1/(cs1+cv1)}
 .param cs2={4*cw2*cw2*cmim} cv2={count2*cfinger} cser2={cs2*cv2/(cs2+cv2)}
-.param w1={6.2831853*2.25e9} w2={6.2831853*2.7e9}
+.param w1={6.2831853*2.25e9} w2={6.2831853*2.9e9}
 .param g1={2*(w1*cser1)**2*rfinger/count1} g2={2*(w2*cser2)**2*rfinger/count2}
 rvar1 xdut.t1p xdut.t1n {2/g1}
 rvar2 xdut.t2p xdut.t2n {2/g2}

@@ -40,16 +40,17 @@ vhold hold 0 pwl(0 1 10n 1 10.1n 0)
 .model hold_switch sw(vt=0.5 ron=20 roff=1e12)
 
 * SAVED NODES
-* Every terminal of the core's and buffer's devices, for the stress figure.
+* Every terminal of the core's and buffer's devices, for the stress figure. The core is its flat
+* extraction, so its inner nets carry their cell instance as a prefix (xvar1_gph).
 .save v(idd_ma) v(outp) v(outn) v(vtune) v(iref) v(vddm)
 .save v(xdut.run) v(xdut.run_n) v(xdut.lb_on) v(xdut.lb_off) v(xdut.hb_on) v(xdut.hb_off) v(xdut.vbn)
 .save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n)
 .save v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.s1) v(xdut.xcore.s2)
-.save v(xdut.xcore.xtail1.vg) v(xdut.xcore.xtail2.vg) v(xdut.xcore.xtail2b.vg) v(xdut.xcore.xbandsw.sp) v(xdut.xcore.xbandsw.sn)
-.save v(xdut.xcore.xcouplep.sx) v(xdut.xcore.xcouplep.sy) v(xdut.xcore.xcouplen.sx) v(xdut.xcore.xcouplen.sy)
-.save v(xdut.xcore.xccp.sx) v(xdut.xcore.xccp.sy) v(xdut.xcore.xccn.sx) v(xdut.xcore.xccn.sy)
-.save v(xdut.xcore.xvar1.gph) v(xdut.xcore.xvar1.gnh) v(xdut.xcore.xvar1.gpl) v(xdut.xcore.xvar1.gnl)
-.save v(xdut.xcore.xvar2.gph) v(xdut.xcore.xvar2.gnh) v(xdut.xcore.xvar2.gpl) v(xdut.xcore.xvar2.gnl)
+.save v(xdut.xcore.xtail1_vg) v(xdut.xcore.xtail2_vg) v(xdut.xcore.xtail2b_vg) v(xdut.xcore.xbandsw_sp) v(xdut.xcore.xbandsw_sn)
+.save v(xdut.xcore.xcouplep_sx) v(xdut.xcore.xcouplep_sy) v(xdut.xcore.xcouplen_sx) v(xdut.xcore.xcouplen_sy)
+.save v(xdut.xcore.xccp_sx) v(xdut.xcore.xccp_sy) v(xdut.xcore.xccn_sx) v(xdut.xcore.xccn_sy)
+.save v(xdut.xcore.xvar1_gph) v(xdut.xcore.xvar1_gnh) v(xdut.xcore.xvar1_gpl) v(xdut.xcore.xvar1_gnl)
+.save v(xdut.xcore.xvar2_gph) v(xdut.xcore.xvar2_gnh) v(xdut.xcore.xvar2_gpl) v(xdut.xcore.xvar2_gnl)
 .save v(xdut.xbuf.sp) v(xdut.xbuf.sn)
 
 .control

@@ -2,7 +2,7 @@ Varactor array 2 quality factor against vtune, with the estimated finger resista
 * The kit's nfet_01v8 has no gate or channel resistance, so the estimate (120 ohm per 5/0.5 um
 * finger) is added in series. p and n are driven together, so the four groups of the array are in
 * parallel and the fixed capacitor across the tank carries nothing.
-.param vt=0.2 rfinger=120 count=38
+.param vt=0.2 rfinger=120 count=26
 
 vdd vdd 0 {vdd}
 vt vtune 0 {vt}
@@ -10,7 +10,7 @@ vbh vbh 0 {1.48*vdd/1.8}
 vbl vbl 0 {1.03*vdd/1.8}
 vac drive vdd dc 0 ac 1
 rs drive node {rfinger/count/4}
-xvar node node vtune vbh vbl 0 vco_varactor count=38 cw=18.2 cf=7.3
+xvar node node vtune vbh vbl 0 vco_varactor count=26 cw=15.1 cf=7.45
 
 .control
 set wr_singlescale

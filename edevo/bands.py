@@ -6,11 +6,11 @@ from edevo.wave import MeasureError, finite_number
 
 NAMES = {0: "low", 1: "high"}
 
-# Typical frequencies in GHz, schematic with wire estimates, from the tune bench at tt
+# Typical frequencies in GHz, extracted core, from the tune bench at tt
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 TYPICAL_GHZ = {
-    0: (2.249, 2.337, 2.473, 2.635, 2.768, 2.861, 2.916, 2.935),
-    1: (2.732, 2.819, 2.956, 3.125, 3.271, 3.375, 3.443, 3.477),
+    0: (2.272, 2.365, 2.512, 2.692, 2.844, 2.951, 3.011, 3.029),
+    1: (2.920, 2.982, 3.076, 3.189, 3.289, 3.361, 3.409, 3.434),
 }
 
 # Mid-range frequencies move by up to 10% over the corners, more than half the gap between the

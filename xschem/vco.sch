@@ -43,18 +43,18 @@ C {devices/lab_pin.sym} 1100 160 0 1 {name=l23 lab=t2p}
 C {devices/lab_pin.sym} 1100 180 0 1 {name=l24 lab=t2n}
 C {devices/lab_pin.sym} 1100 200 0 1 {name=l25 lab=vbn}
 T {both cores, bias and varactors} 920 10 0 0 0.2 0.2 {}
-C {vco_ind.sym} 1700 150 0 0 {name=xl1 l=4n}
+C {vco_ind.sym} 1700 150 0 0 {name=xl1 l=3.8n}
 C {devices/lab_pin.sym} 1800 130 0 1 {name=l26 lab=t1p}
 C {devices/lab_pin.sym} 1800 150 0 1 {name=l27 lab=t1n}
 C {devices/lab_pin.sym} 1800 170 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1800 190 0 1 {name=l52 lab=vss}
-T {4 nH differential, low band} 1620 60 0 0 0.2 0.2 {}
-C {vco_ind.sym} 1700 450 0 0 {name=xl2 l=3.3n}
+T {3.8 nH differential, low band} 1620 60 0 0 0.2 0.2 {}
+C {vco_ind.sym} 1700 450 0 0 {name=xl2 l=3.1n}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l29 lab=t2p}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l30 lab=t2n}
 C {devices/lab_pin.sym} 1800 470 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1800 490 0 1 {name=l53 lab=vss}
-T {3.3 nH differential, output tank} 1620 360 0 0 0.2 0.2 {}
+T {3.1 nH differential, output tank} 1620 360 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 2220 -60 0 0 0.3 0.3 {}
 C {vco_buffer.sym} 2400 150 0 0 {name=xbuf}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l32 lab=vdd}
@@ -67,23 +67,7 @@ C {devices/lab_pin.sym} 2300 160 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l39 lab=run}
 T {source followers into the divider} 2320 50 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} 120 690 0 0 0.3 0.3 {}
-T {Tank routes to the inductors on metal 4, about 150 um each way until the core is drawn.} 120 715 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 810 0 0 {name=Cw1p value=25f}
-C {devices/lab_pin.sym} 200 780 0 0 {name=l40 lab=t1p}
-C {devices/lab_pin.sym} 200 840 0 0 {name=l41 lab=vss}
-T {25f, tank 1 route} 230 760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 810 0 0 {name=Cw1n value=25f}
-C {devices/lab_pin.sym} 420 780 0 0 {name=l42 lab=t1n}
-C {devices/lab_pin.sym} 420 840 0 0 {name=l43 lab=vss}
-T {25f, tank 1 route} 450 760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 810 0 0 {name=Cw2p value=30f}
-C {devices/lab_pin.sym} 640 780 0 0 {name=l44 lab=t2p}
-C {devices/lab_pin.sym} 640 840 0 0 {name=l45 lab=vss}
-T {30f, tank 2 route} 670 760 0 0 0.2 0.2 {}
-C {devices/capa.sym} 860 810 0 0 {name=Cw2n value=30f}
-C {devices/lab_pin.sym} 860 780 0 0 {name=l46 lab=t2n}
-C {devices/lab_pin.sym} 860 840 0 0 {name=l47 lab=vss}
-T {30f, tank 2 route} 890 760 0 0 0.2 0.2 {}
+T {The drawn core is extracted, and its tank trunks end at its edge. The output route to the divider stays an estimate.} 120 715 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1080 810 0 0 {name=Cwbp value=15f}
 C {devices/lab_pin.sym} 1080 780 0 0 {name=l48 lab=outp}
 C {devices/lab_pin.sym} 1080 840 0 0 {name=l49 lab=vss}

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 900 450 0 0 {name=l17 lab=lb_on}
 C {devices/lab_pin.sym} 900 470 0 0 {name=l18 lab=lb_off}
 C {devices/lab_pin.sym} 1100 450 0 1 {name=l19 lab=vss}
 T {3.0 mA} 920 360 0 0 0.2 0.2 {}
-C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=52 cw=21.3 cf=9}
+C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=58 cw=22.5 cf=2}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l20 lab=t1p}
 C {devices/lab_pin.sym} 1100 750 0 1 {name=l21 lab=t1n}
 C {devices/lab_pin.sym} 900 730 0 0 {name=l22 lab=vtune}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1600 140 0 0 {name=l29 lab=g2n}
 C {devices/lab_pin.sym} 1800 160 0 1 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 1800 180 0 1 {name=l31 lab=vss}
 T {48 um per side keeps the tail out of triode at 3.5 mA} 1620 50 0 0 0.2 0.2 {}
-C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=34}
+C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=40}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l32 lab=s2}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 1600 450 0 0 {name=l34 lab=run}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1600 750 0 0 {name=l39 lab=lb_on}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l40 lab=lb_off}
 C {devices/lab_pin.sym} 1800 750 0 1 {name=l41 lab=vss}
 T {0.5 mA more for gain in the low band} 1620 660 0 0 0.2 0.2 {}
-C {vco_varactor.sym} 1700 1050 0 0 {name=xvar2 count=38 cw=18.2 cf=7.3}
+C {vco_varactor.sym} 1700 1050 0 0 {name=xvar2 count=26 cw=15.1 cf=7.45}
 C {devices/lab_pin.sym} 1800 1030 0 1 {name=l42 lab=t2p}
 C {devices/lab_pin.sym} 1800 1050 0 1 {name=l43 lab=t2n}
 C {devices/lab_pin.sym} 1600 1030 0 0 {name=l44 lab=vtune}
@@ -84,12 +84,12 @@ C {devices/lab_pin.sym} 1600 1050 0 0 {name=l45 lab=vbh}
 C {devices/lab_pin.sym} 1600 1070 0 0 {name=l46 lab=vbl}
 C {devices/lab_pin.sym} 1800 1070 0 1 {name=l47 lab=vss}
 T {Cs three times the varactor, 2.77 to 3.50 GHz on 3 nH} 1620 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=rg2p W=0.35 L=50}
+C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=rg2p W=0.35 L=25}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l48 lab=g2p}
 C {devices/lab_pin.sym} 2300 120 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l50 lab=vss}
-T {0.35 x 50 um, 50 kohm gate feed from vdd, which keeps the pair out of triode and its source high} 2330 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2550 150 0 0 {name=rg2n W=0.35 L=50}
+T {0.35 x 25 um, 25 kohm gate feed from vdd, which keeps the pair out of triode and its source high} 2330 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2550 150 0 0 {name=rg2n W=0.35 L=25}
 C {devices/lab_pin.sym} 2550 180 0 0 {name=l51 lab=g2n}
 C {devices/lab_pin.sym} 2550 120 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 2530 150 0 0 {name=l53 lab=vss}
