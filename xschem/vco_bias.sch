@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 200 570 0 0 {name=l9 lab=vss}
 T {20 x 20 um, 0.8 pF} 230 490 0 0 0.2 0.2 {}
 T {LADDER, ABOUT 20 uA AND NO ENABLE} 640 -60 0 0 0.3 0.3 {}
 T {The ladder stays on so the varactor gates are settled before start-up.} 640 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=14.1}
+C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=17}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l11 lab=vbh}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l12 lab=vss}
-T {0.35 x 14.1 um, 14.5 kohm, vbh at 1.48 V} 750 50 0 0 0.2 0.2 {}
+T {0.35 x 17 um, 17.5 kohm, vbh at 1.43 V} 750 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 540 0 0 {name=r3 W=0.35 L=21.1}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l16 lab=vbh}
 C {devices/lab_pin.sym} 720 510 0 0 {name=l17 lab=vbl}

@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 2500 450 0 1 {name=l55 lab=g2p}
 C {devices/lab_pin.sym} 2300 430 0 0 {name=l56 lab=vsw}
 C {devices/lab_pin.sym} 2300 450 0 0 {name=l57 lab=hb_on}
 C {devices/lab_pin.sym} 2500 470 0 1 {name=l58 lab=vss}
-T {0.65 pF each, gate swing half the drain swing} 2320 360 0 0 0.2 0.2 {}
+T {1.8 pF each, gate swing about 0.85 of the drain swing} 2320 360 0 0 0.2 0.2 {}
 C {vco_coupler.sym} 2400 750 0 0 {name=xcouplen cx=30 cy=30}
 C {devices/lab_pin.sym} 2500 730 0 1 {name=l59 lab=t2p}
 C {devices/lab_pin.sym} 2500 750 0 1 {name=l60 lab=g2n}

@@ -2,11 +2,11 @@
 
 ## Topology
 
-The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on the 4 nH tank (t1p, t1n) and runs only in the low band. Core 2 sits on the 3.3 nH tank (t2p, t2n), which is the output in both bands. Its gates are fed from vdd through 50 kohm poly resistors and cross-coupled through Cx, an nfet switch and Cy in series (vco_coupler, closed on hb_on). In the high band core 2 oscillates on its own. In the low band the cross-coupling opens, core 2 becomes a tuned amplifier driven by core 1 through Cc, and Csw pulls tank 2 down towards the low-band signal.
+The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on the 3.8 nH tank (t1p, t1n) and runs only in the low band. Core 2 sits on the 3.1 nH tank (t2p, t2n), which is the output in both bands. Its gates are fed from vdd through 25 kohm poly resistors and cross-coupled through Cx, an nfet switch and Cy in series (vco_coupler, closed on hb_on). In the high band core 2 oscillates on its own. In the low band the cross-coupling opens, core 2 becomes a tuned amplifier driven by core 1 through Cc, and Csw pulls tank 2 down towards the low-band signal.
 
 Cc is a vco_coupler too (two MIMs in series with an nfet switch between them, closed on lb_on). In the high band it opens, so core 2's gates do not see tank 1 through Cc. With a plain Cc the gate load was about 0.4 pF, mostly Cc, and the cross-coupling ratio only about 0.5.
 
-Every tail mirrors the 100 uA reference (one 8/0.5 um unit per 100 uA). A tail is switched off by pulling its mirror gate low, so no switch sits in the current path. Tail 2 has two segments: 3.4 mA on run and 0.5 mA more on lb_on. The resistor ladder from vdd (about 21 uA) has no enable, so the 1 Mohm varactor gate feeds are settled when a core starts.
+Every tail mirrors the 100 uA reference (one 8/0.5 um unit per 100 uA). A tail is switched off by pulling its mirror gate low, so no switch sits in the current path. Tail 2 has two segments: 4.0 mA on run and 0.5 mA more on lb_on. The resistor ladder from vdd (about 21 uA) has no enable, so the 1 Mohm varactor gate feeds are settled when a core starts.
 
 Every switch channel (Cx to Cy, Cc, Csw) sits at vsw, 0.65 V, held by 50 kohm resistors on both sides. The switch gates swing between vss and vdd, so the channel bias sets the largest gate-source and gate-drain voltage of each switch, and 0.65 V keeps them under 1.92 V with the larger coupling swing.
 
@@ -19,14 +19,14 @@ vtune is decoupled inside the core by 20 pF of MIM to vss, because the varactors
 | core 1 pair | 64/0.15 um per side, 16 fingers | loop gain of 2 at the bottom of the low band, hot corners |
 | core 2 pair | 64/0.15 um per side, 16 fingers | loop gain of 2 at the bottom of the high band, hot corners |
 | tail 1 | 30 units of 8/0.5 um | 3.0 mA |
-| tail 2 | 34 units on run, 5 more on lb_on | 3.4 mA in the high band, 3.9 mA in the low band |
+| tail 2 | 40 units on run, 5 more on lb_on | 4.0 mA in the high band, 4.5 mA in the low band |
 | varactor unit | nfet_01v8 5/0.5 um | short channel for Q |
-| array 1 | 52 units per group, Cs four 21.3 um squares, fixed 9 x 9 um across the tank | low band |
-| array 2 | 38 units per group, Cs four 18.2 um squares, fixed 7.3 x 7.3 um | high band |
+| array 1 | 58 units per group, Cs four 22.5 um squares, fixed 2 x 2 um across the tank | low band |
+| array 2 | 26 units per group, Cs four 15.1 um squares, fixed 7.45 x 7.45 um | high band |
 | Cx, Cy | 30 x 30 um each, 20/0.15 um switch | cross-coupling ratio about 0.85 |
 | Cc | 17 x 17 um each side of a 20/0.15 um switch, per side | 0.29 pF in series, as before |
 | Csw | 18 x 18 um per side, 80/0.15 um switch across the plates | tank 2 near the low-band signal |
-| core 2 gate feed | 0.35 x 50 um from vdd | keeps core 2's source high, so its drain-source peak stays under 1.92 V |
+| core 2 gate feed | 0.35 x 25 um from vdd | keeps core 2's source high, so its drain-source peak stays under 1.92 V, and settles the gate bias in about 50 ns |
 | vtune decoupling | sixteen 25 um squares, 20 pF | ripple of about 12 mVpp at worst |
 | ladder | vbh 1.48 V, vbl 1.03 V, vsw 0.65 V at 1.8 V | 0.8 pF decoupling per tap |
 | reference filter | 2 kohm, 0.8 pF | corner near 25 MHz with the tail gates on it |
@@ -37,3 +37,11 @@ The varactor groups sit 0.15 V lower than before (vbh 1.48 V, vbl 1.03 V), becau
 ## Loop gain
 
 The loop-gain bench (`benches/loop_gain.spice`) injects an AC current across one tank and reads the differential admittance at the running tank's resonance twice: with the tails on, and with every tail off (one ohm on iref) and the switches unchanged. The loop gain is 1 - G_on/G_off, the core's negative conductance over the tank's loss. The bench adds each varactor array's estimated loss across its tank as a resistor, because the kit's nfet_01v8 has no gate or channel resistance: 120 ohm per 5/0.5 um finger (about 40 ohm of gate poly contacted at both ends and 40 to 80 ohm of channel) in series with 24 fF at vtune 0.2 V. This is an estimate from the drawn size, not an extracted figure.
+
+## Layout
+
+The core is drawn by `layout/vco_core.tcl` (`make layout`), which places the kit's Magic device generators and joins them with straight metal. The pairs are common-centroid rows (A B B A) with dummies, every varactor finger's gate is contacted at both ends, and each varactor array sits under its series MIM columns with its folded 1 Mohm resistors. Tank nets leave on metal 4. The tails and the reference diode sit in separate rows rather than interdigitated, and the fixed MIM across each tank is one unit rather than two halves of opposite orientation.
+
+signoff extracts the layout (capacitance only), and `scripts/merge_fingers.py` merges Magic's one device a finger back into multi-finger devices with summed widths and junction areas, keeping every extracted capacitor. Every transistor row of `signoff/vco.toml` simulates that netlist, and `signoff/vco_core.toml` holds the drawn core's DRC, LVS and the loop-gain row on it.
+
+The extraction lowered the bands by 5 to 9% against the schematic. Most of the added capacitance is on the varactor gate nodes (about 45 fF to vss and 43 fF to vtune for each array 1 gate node), because the varactor rows and lines sit under the MIM bottom plates, and it raises the varactor's smallest capacitance. The tank nets carry 20 to 60 fF of real wiring each, and Magic adds the metal 4 over metal 3 overlap of every MIM beside the device, which for the series capacitors only adds to Cs.

@@ -4,13 +4,13 @@
 
 - Every cell is an xschem schematic under `xschem/`, netlisted by make into `build/xschem/`. Matched devices use fingers (nf) instead of m copies, so each draws its own mismatch.
 - Each varactor gate resistor is 1 Mohm (res_high_po, 0.35 x 1004 um), not 100 kohm, so that the four gate resistors' FM noise stays well under the phase-noise row. The bias ladder has no enable switch, so the varactor gate nodes are settled when en rises.
-- Tail 2 is split in two. A 3.4 mA segment follows run and a 0.5 mA segment follows lb_on, so core 2 runs at 3.4 mA in the high band and 3.9 mA as the low-band amplifier.
-- Core 2's gates are fed from vdd through 50 kohm, not from a ladder tap at 1.3 V. The gate bias sets core 2's source node, and with the larger high-band swing the pair's drain-source peak reached 1.954 V at ss_cold and vtune 1.6 V with the gates at 1.55 V.
+- Tail 2 is split in two. A 4.0 mA segment follows run and a 0.5 mA segment follows lb_on, so core 2 runs at 4.0 mA in the high band and 4.5 mA as the low-band amplifier.
+- Core 2's gates are fed from vdd through 25 kohm, not from a ladder tap at 1.3 V. The gate bias sets core 2's source node, and with the larger high-band swing the pair's drain-source peak reached 1.954 V at ss_cold and vtune 1.6 V with the gates at 1.55 V.
 - Every switch channel sits at vsw (0.65 V). The Csw switch sits between the two Csw bottom plates, which 50 kohm resistors hold at vsw, instead of one switch from each plate to vss. With the channel on vss and the gate at vdd, the gate-drain voltage reached 1.965 V at ff_hot, because the drain dips below ground with the tank swing. The coupling switches (Cx to Cy, Cc) see the same, and at vsw 0.4 V the high-band coupling switch reached 2.13 V of gate-source voltage at ff_hot once Cx and Cy were enlarged.
 - Core 2's cross-coupling capacitors are 1.8 pF each (Cx and Cy, 30 x 30 um), and Cc opens through its own switch in the high band. See the start-up margin below.
-- Both pairs are 64/0.15 um per side and the tanks are 4.0 nH (core 1) and 3.3 nH (core 2). The larger core 2 inductor raises tank 2's parallel resistance at the bottom of the high band, where the loop gain is least.
-- Each inductor carries port-to-substrate and across-winding capacitance scaled from the kit's spiral models, 159 and 41 fF at 3 nH, 230 and 63 fF at 4 nH (and 180 and 48 fF at 3.3 nH). The fixed tank MIMs shrank to 9 and 7.3 um squares to make room for it.
-- Each varactor's series capacitor is four MIM units (21.3 um squares for 52 units in array 1, 18.2 um squares for 38 units in array 2), because the kit's MIM generator stops at 30 um a side. The arrays grew from 46 and 35 units so that the bands overlap by 7% with the inductor capacitance in.
+- Both pairs are 64/0.15 um per side and the tanks are 3.8 nH (core 1) and 3.1 nH (core 2), set when the bands were re-centred on the extracted core.
+- Each inductor carries port-to-substrate and across-winding capacitance scaled from the kit's spiral models, 159 and 41 fF at 3 nH, 230 and 63 fF at 4 nH (and 166 and 43 fF at 3.1 nH). The fixed tank MIMs shrank to make room for it.
+- Each varactor's series capacitor is four MIM units (22.5 um squares for 58 units in array 1, 15.1 um squares for 26 units in array 2), because the kit's MIM generator stops at 30 um a side. Array 1 grew and array 2 shrank so that the split between the bands sits near 2.95 GHz, which keeps the bottom of the high band, where core 2's loop gain is least, as high as the overlap allows.
 - vtune is decoupled by 20 pF of MIM inside the core. With none the vtune pin carried 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm, with 5 pF still 37 mVpp, and with 20 pF at most about 12 mVpp at tt (tune bench, vtune_ripple_max_mv).
 - The output followers sit in isolated p-wells with their bodies on their sources (see the buffer notes). With the body on vss the output common mode fell to 0.90 V at ss_cold.
 
@@ -25,9 +25,9 @@ The whole circuit met every row at the three corners with core 2's small-signal 
 - A wider coupling switch does not help. At ff_hot 40 um gave 2.37 and 80 um 2.23 against 2.38 at 20 um, because the switch's own capacitance loads the divider.
 - The loop gain falls as the bottom of the high band moves down, since the inductor's parallel resistance grows with frequency at a fixed series resistance. The band placement therefore trades overlap against core 2's margin.
 
-`signoff sim signoff/vco.toml loop_gain` now gives 2.50 at tt, 2.61 at ss_cold and 2.30 at ff_hot (the smaller core, schematic with estimated wire loads). The crossings are recorded in the crossing notes.
+On the schematic with estimated wire loads `signoff sim signoff/vco.toml loop_gain` gave 2.50 at tt, 2.61 at ss_cold and 2.30 at ff_hot (the smaller core). The extracted core's figures are in the README, and the crossings in the crossing notes.
 
-The band switch's pull was checked once against an ideal switch in the same AC run, by replacing the high-band coupling switch with 1 mohm in a copy of the run's netlist. Core 2's resonance at vtune 0.2 V moved from 2.673 to 2.846 GHz at ss_cold (6.5%) and from 2.611 to 2.729 GHz at ff_hot (4.5%), and its loop gain from 2.61 to 3.36 and 2.38 to 2.83. Most of the pull comes from the switch's own capacitance, so it is part of the tank that the tune bench measures, and the band edges and the loop_gain row hold with it.
+The band switch's pull was checked once, on the schematic before the layout, against an ideal switch in the same AC run, by replacing the high-band coupling switch with 1 mohm in a copy of the run's netlist. Core 2's resonance at vtune 0.2 V moved from 2.673 to 2.846 GHz at ss_cold (6.5%) and from 2.611 to 2.729 GHz at ff_hot (4.5%), and its loop gain from 2.61 to 3.36 and 2.38 to 2.83. Most of the pull comes from the switch's own capacitance, so it is part of the tank that the tune bench measures, and the band edges and the loop_gain row hold with it.
 
 ## Varactor gate noise
 
@@ -46,3 +46,6 @@ The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gat
 - ngspice's `wrdata ... all` writes the time scale twice. The reader accepts a second time column only when it equals the first.
 - Raising the low-band coupling capacitor Cc from 0.16 to 0.24 pF, with 2.5 mA in the high band and the old cross-coupling capacitors, lowered core 2's loop gain in the high band, because Cc loads core 2's gates there too. The high band did not start at vtune 0.2 V until Cx and Cy were enlarged.
 - Start-up at ss_cold took 218 ns to 90% (low band, vtune 0.2 V), against the 200 ns row. When en rises, the tail gates (about 2.5 pF) share charge with the filtered vbn node, which fell from 0.87 to 0.43 V and recovered through the 10 kohm filter resistor over about 100 ns. Behind it, each tail's 1/0.15 um gate switch passed vbn with little overdrive at ss_cold, so the tail current crept up for another 100 ns and the amplitude with it. With 2 kohm and 8/0.15 um switches the tank reaches its final swing about 50 ns after en at tt and at ss_cold. With the tail gates connected, the filter's corner stays near 25 MHz.
+- The first extraction of the drawn core moved core 1's band down by 4.8% and core 2's by 7.0%, so the high band's top fell to about 3.2 GHz at tt and core 2's loop gain to 1.90 at ff_hot and 1.75 at ss and fs at 1.71 V and 85 C. The varactor gate nodes sit over the varactor rows and carry about 88 fF each, which raises the varactors' smallest capacitance. We removed most of the fixed tank MIMs, moved the split between the bands up (array 1 from 52 to 58 units, array 2 from 38 to 26), and shortened L1 to 3.8 nH and L2 to 3.1 nH.
+- With tail 2 at 4.2 mA, core 2's drain-source peak read 1.947 V at ss_cold at the top of the high band in the 30 ns tuning points. Part of that is core 2's gate bias still settling through its 50 kohm feed (about 95 ns with Cy), which the short points read high. The feed went to 25 kohm and tail 2 to 4.0 mA, which gives 1.888 V there.
+
