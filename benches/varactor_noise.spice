@@ -1,9 +1,9 @@
 Varactor gate node noise of array 2 at the steepest tuning point
 vdd vdd 0 {vdd}
 vt vtune 0 dc 0.9 ac 1
-vbh vbh 0 1.65
-vbl vbl 0 1.2
-xvar vdd vdd vtune vbh vbl 0 vco_varactor count=35 cw=35 cf=13
+vbh vbh 0 {1.43*vdd/1.8}
+vbl vbl 0 {1.0*vdd/1.8}
+xvar vdd vdd vtune vbh vbl 0 vco_varactor count=26 cw=15.1 cf=7.45
 
 .control
 noise v(xvar.gph) vt dec 10 100k 10meg

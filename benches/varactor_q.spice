@@ -6,8 +6,8 @@ Varactor array 2 quality factor against vtune, with the estimated finger resista
 
 vdd vdd 0 {vdd}
 vt vtune 0 {vt}
-vbh vbh 0 {1.48*vdd/1.8}
-vbl vbl 0 {1.03*vdd/1.8}
+vbh vbh 0 {1.43*vdd/1.8}
+vbl vbl 0 {1.0*vdd/1.8}
 vac drive vdd dc 0 ac 1
 rs drive node {rfinger/count/4}
 xvar node node vtune vbh vbl 0 vco_varactor count=26 cw=15.1 cf=7.45

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault found in the architecture's reviews, with the test or run that covers it and its state today. Figures come from the schematic with estimated wire loads, through ``signoff sim signoff/vco.toml BENCH --corner C`` or ``signoff run signoff/vco.toml`` at tt, ss_cold and ff_hot, unless a row says otherwise. The crossings outside CI are in the crossing notes.
+Each row is a fault found in the architecture's reviews, with the test or run that covers it and its state today. Figures come from ``signoff run signoff/vco.toml`` at tt, ss_cold and ff_hot with the core simulated from its extracted layout and the buffer, inductors and logic from their schematics, unless a row says otherwise. The crossings outside CI are in the crossing notes.
 
 .. list-table::
    :header-rows: 1
@@ -29,13 +29,13 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - output row
      - Csw switched in the low band
      - vout_min_mvppd at vtune 0.2 V in the low band, every corner, and the match bench
-     - output row met at every corner; the match bench is pending
+     - output row met at every corner (826 mVppd at worst, low band at vtune 0.2 V); the match bench gives 826.8 to 860.6 mVppd over its 8 samples at tt
    * - 4
      - one varactor group gives Kvco over 1.2 GHz/V
      - Kvco row
      - two groups with gate biases 0.45 V apart
      - kvco_max_ghz_v at every corner, and a one-off 50 mV vtune sweep
-     - kvco row met at every corner. The 50 mV sweep (``make kvco-fine``, crossing notes) gives at most 0.86 GHz/V at tt and 1.00 GHz/V at ss_cold, 7% above the eight-point grid
+     - kvco row met at every corner. The 50 mV sweep (``make kvco-fine``, crossing notes) gives at most 0.92 GHz/V at tt and 0.96 GHz/V at ss_cold on the extracted core, up to 5% above the eight-point grid
    * - 5
      - varactor gate on the tank sees over 1.95 V at vtune 0.2 V
      - device limit
@@ -71,7 +71,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - CI time
      - both in the tally, rate measured first
      - rate and CI wall time in the README
-     - 0.65 s per simulated ns; the whole of .ci/run took 24 minutes on 8 cores (README). The rate is above the plan's 0.3 s/ns, so the benches were kept short
+     - the tune bench runs at about 0.27 s per simulated ns with the extracted core, after each tuning point was shortened to 30 ns at a 4 ps largest step (bench notes); signoff run of vco.toml took 9 minutes for the benches and 5.3 minutes for the fault on 8 cores (README)
    * - 11
      - corner reasons left out junction and oxide shifts
      - untested corner
@@ -83,19 +83,19 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - cosmetic
      - budget reads 60 ns
      - t90_ns at ss_cold
-     - 48.5 ns at ss_cold, after the reference filter and the tail gate switches were changed (design notes)
+     - 61.1 ns at ss_cold on the extracted core
    * - second review, case 1
      - four 100 kohm varactor bias resistors give about -107 dBc/Hz of FM noise at 3.125 GHz
      - phase-noise row
      - each varactor gate resistor 1 Mohm, bias ladder left on when en is 0, FM noise in the model
      - varactor_gate_noise row (.noise of a gate node), the model's FM term, the startup bench
-     - 6.5 to 7.0 nV/rtHz at 1 MHz, about -113 dBc/Hz for four nodes by hand (design notes); start-up met at every corner with the ladder always on; the model's FM term is pending
+     - 9.6 to 9.8 nV/rtHz at 1 MHz with array 2 as built, about -110 dBc/Hz for four nodes by hand (design notes); start-up met at every corner with the ladder always on; the model's FM term is pending
    * - third review, 14
      - core 2's loop gain at the bottom of the high band is only 1.2 to 1.4, and the high band does not start at ff_hot with 30% less tail current
      - start-up margin
      - Cc opens in the high band, Cx and Cy 1.8 pF, pairs 64 um, tail 2 3.4 mA, L2 3.3 nH (design notes, start-up margin)
      - loop-gain bench, project row loop_gain (at least 2 at the CI corners), and the crossing runs
-     - loop gain 2.50 (tt), 2.61 (ss_cold), 2.30 (ff_hot), the smaller of the two cores; at the crossings at least 2.15 (high band, ss at 1.71 V and 85 C)
+     - loop gain 2.46 (tt), 2.63 (ss_cold), 2.24 (ff_hot), the smaller of the two cores, extracted core; at the crossings at least 2.09 (high band, ss at 1.71 V and 85 C)
    * - third review, 15
      - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
      - start-up margin, phase-noise Q
@@ -107,16 +107,16 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - band coverage
      - vco_ind carries port-to-substrate and across-winding capacitance scaled from the kit's spirals; the fixed tank MIMs shrank and the arrays grew
      - tune bench at every corner; inductor test (tests/test_inductor.py)
-     - f_high_ghz 3.477 (tt), 3.556 (ss_cold), 3.380 (ff_hot) GHz on the schematic with the inductor capacitance in
+     - f_high_ghz 3.438 (tt), 3.517 (ss_cold), 3.348 (ff_hot) GHz on the extracted core with the inductor capacitance in; the bands were re-centred on the extraction (design notes)
    * - third review, 17
      - vtune carries 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm
      - frequency and Kvco error, FM sidebands
      - 20 pF of MIM on vtune inside the core
      - tune bench prints the vtune ripple at every point (vtune_ripple_max_mv)
-     - at most 11.9 (tt), 14.7 (ss_cold) and 12.5 (ff_hot) mVpp
+     - at most 14.0 (tt), 15.1 (ss_cold) and 13.9 (ff_hot) mVpp, extracted core
    * - third review, 18
      - the coupling switch's gate-drain voltage reaches 1.946 V at ff, 1.89 V and -40 C
      - device limit
      - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
      - stress_max_v at the CI corners and at every crossing
-     - 1.801 (tt), 1.832 (ss_cold), 1.891 (ff_hot) V, where 1.891 V is a tail switch with its gate at vdd and the supply itself; at the crossings at most 1.892 V (crossing notes)
+     - 1.817 (tt), 1.894 (ss_cold), 1.903 (ff_hot) V on the extracted core, and 1.906 V at ff, 1.89 V and -40 C after vbh was lowered to 1.43 V (crossing notes)

@@ -120,6 +120,9 @@ class Run:
                 self.netlists.add("schematic")
 
         corner_folder = self.folder / self.bench / self.corner
+        cells = corner_folder / "cells.spice"
+        if cells.is_file() and "vco_core, extracted by the project" in cells.read_text(errors="replace"):
+            self.netlists.add("extracted core")
         post = corner_folder / "post.log"
         if post.is_file():
             for line in post.read_text(errors="replace").splitlines():
@@ -234,6 +237,9 @@ def source(runs):
     netlists = sorted({netlist for run in runs if run.ran for netlist in run.netlists})
     if netlists == ["schematic"]:
         return "from the schematic with estimated wire loads (no layout is drawn yet)"
+    if netlists == ["extracted core", "schematic"]:
+        return ("from the core's extracted layout, with the buffer, inductors, control logic and "
+                "bench divider from their schematics")
     return f"from these netlists: {', '.join(netlists) or 'none recorded'}"
 
 

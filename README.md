@@ -24,42 +24,52 @@ Edevo is a dual-band LC VCO hard macro for the clock synthesizer of a multi-rate
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from one `signoff run signoff/vco.toml` at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors). Tuning is swept at eight points per band, 0.2 to 1.6 V.
+Every transistor figure below comes from one `signoff run signoff/vco.toml` at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| band_low_edge | at most 2.40 GHz | 2.224 | 2.309 | 2.151 | tune | met |
-| band_high_edge | at least 3.25 GHz | 3.463 | 3.614 | 3.314 | tune | met |
-| band_overlap | at least 1% | 4.19 | 5.53 | 2.64 | tune | met |
-| kvco | at most 1.2 GHz/V | 0.846 | 0.964 | 0.751 | tune | met |
-| output_swing | at least 400 mVppd | 690.5 | 695.1 | 685.7 | tune | met |
-| output_swing_mismatch | at least 400 mVppd, 8 samples | 665.6 to 718.7 | | | match | met |
-| supply_current | at most 12 mA | 7.90 | | | tune | met |
-| startup | at most 200 ns | 45.5 | 48.5 | 67.0 | startup | met |
-| function_typical | at most 200 ns | 34.7 | | | mode | met |
-| function | at most 200 ns | 34.7 | 40.2 | 35.0 | mode | met |
-| device_stress (project row) | at most 1.95 V | 1.843 | 1.879 | 1.890 | tune | met |
-| varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 6.79 | 6.54 | 6.99 | varactor_noise | met |
+| band_low_edge | at most 2.40 GHz | 2.281 | 2.359 | 2.228 | tune | met |
+| band_high_edge | at least 3.25 GHz | 3.438 | 3.517 | 3.348 | tune | met |
+| band_overlap | at least 1% | 3.26 | 1.91 | 4.69 | tune | met |
+| kvco | at most 1.2 GHz/V | 0.899 | 0.924 | 0.829 | tune | met |
+| output_swing | at least 400 mVppd | 838.4 | 826.4 | 829.9 | tune | met |
+| output_swing_mismatch | at least 400 mVppd, 8 samples | 826.8 to 860.6 | | | match | met |
+| supply_current | at most 12 mA | 9.05 | | | tune | met |
+| startup | at most 200 ns | 49.9 | 61.1 | 49.6 | startup | met |
+| function_typical | at most 200 ns | 38.2 | | | mode | met |
+| function | at most 200 ns | 38.2 | 44.7 | 37.9 | mode | met |
+| device_stress (project row) | at most 1.95 V | 1.817 | 1.894 | 1.903 | tune | met |
+| loop_gain (project row) | at least 2 | 2.46 | 2.63 | 2.24 | loop_gain | met |
+| varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | varactor_noise | met, see below |
+| divider_headroom (project row) | at least 0 V | 0.239 | 0.045 | 0.373 | buffer | met |
 | phase_noise_2g5, phase_noise_3g125 | at most -108 dBc/Hz | | | | model | pending, no model yet |
 | phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | | | | model | not measured |
 | model_agreement | at most 1.5% | | | | model | pending, no model yet |
 | logic_bench, logic_reset, logic_routing, logic_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | logic, flow | pending, not built |
 
-Other figures of the same run: output common mode 1.150 V (tt), 0.990 V (ss_cold), 1.303 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.5 uA at tt, 18.0 uA at ss_cold and 23.8 uA at ff_hot, against the plan's 20 uA budget, which no row holds. Each bench also prints its per-point figures (frequency, output and both tank swings, current and device stress at every tuning point, t90 of each start-up point, settling after each mode change). The planted fault `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on) is planted in a copy of the project by `signoff run`, and the mode bench then gives no settle_ns at tt, so function_typical fails as it must.
+The varactor_gate_noise figures come from `signoff sim signoff/vco.toml varactor_noise` at each corner after that run, because the run's bench still held the array's former size (it read 1.9 to 2.0 nV/rtHz). With array 2 as built (26 units, four 15.1 um squares, vbh 1.43 V) the row holds with little margin, because the smaller array puts less capacitance on each gate node to filter its 1 Mohm resistor.
 
-The whole circuit runs at about 0.65 s of ngspice time per simulated ns at typical, measured by the tune bench with three corners running at once on 8 cores (tune_run_s_per_ns). That is above the 0.3 s/ns that the plan assumed, so the benches were kept short: 80 ns per tuning point with 14 ns stored, 200 ns per start-up point, 650 ns for the mode sequence. One whole `signoff run` took 17 minutes for the benches and 6.5 minutes for the planted fault on 8 cores, about 120 CPU minutes in all. The whole of `.ci/run` in a clean clone with an empty HOME took 1445 s (24 minutes) on 8 cores, before the varactor noise row was added; on a 2-core machine it takes about four times as long.
+The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 64848 um2 (about 250 by 260 um) against the plan's 250 by 200 um, with 4.6 pF of extracted wiring capacitance.
 
-Not run yet: the crossings outside CI (slow and hot at low supply, fast and cold, sf and fs, each process with the other passive corner), a one-off AC loop-gain run of core 2, a 50 mV vtune sweep, the model and its phase-noise estimates, the logic's own bench, reset test and flow, and any drawn or extracted layout.
+Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold), 1.305 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 14.0, 15.1 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.46 and 2.59 at tt, 2.74 and 2.63 at ss_cold, 2.24 and 2.40 at ff_hot. The planted fault `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) is planted in a copy of the project by `signoff run`, and function_typical fails there as it must.
+
+The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
+
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. One whole `signoff run signoff/vco.toml` took 9 minutes for the benches and 5.3 minutes for the planted fault on 8 cores, and `.ci/run` time is printed at its end. The 2-core time was not measured; from the CPU time of the run (about 45 CPU minutes for the benches) it is estimated at well over 30 minutes.
+
+Not run yet: the model and its phase-noise estimates, the logic's own bench, reset test and flow, the varactor_q and buffer benches at the crossings, and mismatch at any corner but tt.
 
 ## Use
 
-`make` builds the netlists (xschem cells, the control logic through Yosys) and runs the main benches at typical with `signoff sim`, printing their figures. `make test` runs the pytest tests and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
+`make` builds the netlists (xschem cells, the control logic through Yosys, the drawn core in Magic and its merged extraction) and runs the main benches at typical with `signoff sim`, printing their figures. `make crossings` runs the tune, startup and loop-gain benches at the six corner crossings and `make kvco-fine` a 50 mV vtune sweep at tt and ss_cold; both write the crossing notes, and CI runs neither. `make layout-png` draws `doc/vco_core_layout.png`. `make test` runs the pytest tests and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
-The project needs the `signoff` sign-off command, which judges every row against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are open. Tools used besides it: ngspice, xschem, Yosys, Python 3 with numpy, scipy and pytest.
+The project needs the `signoff` sign-off command, which judges every row against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are open. Tools used besides it: ngspice, xschem, Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest.
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | one schematic and symbol per cell |
+| `layout/` | the Magic script of the drawn core |
+| `crossings/` | the configuration of the corner crossings, which CI does not run |
 | `rtl/`, `synth/` | the control logic and its Yosys script |
 | `benches/` | ngspice testbenches and the bench surroundings (tuning source, reference, drivers, divider load) |
 | `edevo/` | the zero-crossing measurement and the benches' post scripts |

@@ -31,7 +31,7 @@ The band switch's pull was checked once, on the schematic before the layout, aga
 
 ## Varactor gate noise
 
-The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gate_noise) runs `.noise` on one gate node of array 2 at vtune 0.9 V. The 1 Mohm gate resistor gives 6.79 nV/rtHz at 1 MHz at tt, 6.54 at ss_cold and 6.99 at ff_hot. With about 0.22 GHz/V of tuning per gate node, Kg^2 Sv / (2 fm^2) is about -119 dBc/Hz for one node and -113 dBc/Hz for the four nodes of one array at 1 MHz from 3.125 GHz. That is a hand estimate from the schematic noise run, not the model's figure, which is not built yet. It clears -108 dBc/Hz but not the -114 dBc/Hz stretch goal. The row's limit of 10 nV/rtHz keeps the four nodes under about -110 dBc/Hz, and a 100 kohm resistor would break it.
+The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gate_noise) runs `.noise` on one gate node of array 2 at vtune 0.9 V. With array 2 as built (26 units, four 15.1 um squares) the 1 Mohm gate resistor gives 9.78 nV/rtHz at 1 MHz at tt, 9.70 at ss_cold and 9.60 at ff_hot (`signoff sim signoff/vco.toml varactor_noise`, schematic cell). The former array of 35 units with larger series capacitors gave 6.5 to 7.0, because more node capacitance filtered the resistor. With about 0.22 GHz/V of tuning per gate node, Kg^2 Sv / (2 fm^2) is about -116 dBc/Hz for one node and -110 dBc/Hz for the four nodes of one array at 1 MHz from 3.125 GHz. That is a hand estimate, not the model's figure, which is not built yet. It clears -108 dBc/Hz by 2 dB and misses the -114 dBc/Hz stretch goal. The row's limit of 10 nV/rtHz is met with little margin.
 
 ## Failures
 
