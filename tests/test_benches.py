@@ -37,18 +37,6 @@ def logic(t, edges, start_high=False):
     return level
 
 
-def run_post(module, folder, capsys):
-    with pytest.raises(SystemExit) as stop:
-        run(module.main, [str(folder)])
-    out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name] = float(value)
-    return stop.value.code, figures, out.err
-
-
 # BAND WINDOWS
 
 def test_band_table():
@@ -99,11 +87,11 @@ TAUS = {(0, 0.2): 10e-9, (0, 1.6): 12e-9, (1, 0.2): 15e-9, (1, 1.6): 8e-9}
 
 
 @pytest.mark.parametrize("slowest", [(0, 0.2), (1, 1.6)])
-def test_startup_worst_point(tmp_path, capsys, slowest):
+def test_startup_worst_point(tmp_path, run_post, slowest):
     taus = dict(TAUS)
     taus[slowest] = 30e-9
     startup_run(tmp_path, taus)
-    code, figures, _ = run_post(startup, tmp_path, capsys)
+    code, figures, _ = run_post(startup, tmp_path)
     assert code == 0
     assert figures["t90_ns"] == pytest.approx(30 * math.log(10), abs=1.0)
     assert figures["startup_low_1v6_t90_ns"] == pytest.approx(12 * math.log(10), abs=1.0)
@@ -111,9 +99,9 @@ def test_startup_worst_point(tmp_path, capsys, slowest):
     assert figures["startup_low_0v2_out_mvppd"] == pytest.approx(800, rel=0.02)
 
 
-def test_startup_low_band_run_at_3ghz(tmp_path, capsys):
+def test_startup_low_band_run_at_3ghz(tmp_path, run_post):
     startup_run(tmp_path, TAUS, {(0, 0.2): {"freq": 3.0e9}})
-    code, figures, err = run_post(startup, tmp_path, capsys)
+    code, figures, err = run_post(startup, tmp_path)
     assert code == 0
     assert "t90_ns" not in figures
     assert "startup_low_0v2_t90_ns" not in figures
@@ -121,15 +109,15 @@ def test_startup_low_band_run_at_3ghz(tmp_path, capsys):
     assert "3.0000 GHz" in err
 
 
-def test_startup_tone_that_dies(tmp_path, capsys):
+def test_startup_tone_that_dies(tmp_path, run_post):
     startup_run(tmp_path, TAUS, {(1, 1.6): {"die_at": 120e-9}})
-    code, figures, _ = run_post(startup, tmp_path, capsys)
+    code, figures, _ = run_post(startup, tmp_path)
     assert code == 0
     assert "t90_ns" not in figures
     assert "startup_high_1v6_t90_ns" not in figures
 
 
-def test_startup_output_not_from_core_1(tmp_path, capsys):
+def test_startup_output_not_from_core_1(tmp_path, run_post):
     startup_run(tmp_path, TAUS)
     path = tmp_path / "startup_0_0.2.txt"
     data = np.loadtxt(path, skiprows=1)
@@ -137,36 +125,36 @@ def test_startup_output_not_from_core_1(tmp_path, capsys):
     stray = 0.3 * np.sin(2 * np.pi * 2.30e9 * t)
     data[:, 5], data[:, 6] = VDD + stray, VDD - stray
     np.savetxt(path, data, fmt="%.9e", header="time vdd en outp outn xdut.t1p xdut.t1n", comments="")
-    code, figures, err = run_post(startup, tmp_path, capsys)
+    code, figures, err = run_post(startup, tmp_path)
     assert code == 0
     assert "t90_ns" not in figures
     assert "does not follow tank 1" in err
 
 
-def test_startup_bad_records(tmp_path, capsys):
+def test_startup_bad_records(tmp_path, run_post):
     startup_run(tmp_path, TAUS)
     path = tmp_path / "startup_1_0.2.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
-    code, figures, err = run_post(startup, tmp_path, capsys)
+    code, figures, err = run_post(startup, tmp_path)
     assert code == 2 and "truncated" in err and "t90_ns" not in figures
 
     path.unlink()
-    code, _, err = run_post(startup, tmp_path, capsys)
+    code, _, err = run_post(startup, tmp_path)
     assert code == 2 and "no waveform" in err
 
     startup_point(tmp_path, 1, 0.2, 10e-9, stop=30e-9)
-    code, _, err = run_post(startup, tmp_path, capsys)
+    code, _, err = run_post(startup, tmp_path)
     assert code == 2 and "tail windows" in err
 
 
-def test_startup_needs_an_enable_edge(tmp_path, capsys):
+def test_startup_needs_an_enable_edge(tmp_path, run_post):
     startup_run(tmp_path, TAUS)
     path = tmp_path / "startup_0_1.6.txt"
     data = np.loadtxt(path, skiprows=1)
     data[:, 2] = VDD
     np.savetxt(path, data, fmt="%.9e", header="time vdd en outp outn xdut.t1p xdut.t1n", comments="")
-    code, _, err = run_post(startup, tmp_path, capsys)
+    code, _, err = run_post(startup, tmp_path)
     assert code == 2 and "en is high" in err
 
 
@@ -213,9 +201,9 @@ def mode_record(folder, taus=(10e-9, 15e-9, 6e-9), freqs=None, dying=None, colum
     write_wave(folder / "mode.txt", record)
 
 
-def test_mode_sequence(tmp_path, capsys):
+def test_mode_sequence(tmp_path, run_post):
     mode_record(tmp_path)
-    code, figures, _ = run_post(mode, tmp_path, capsys)
+    code, figures, _ = run_post(mode, tmp_path)
     assert code == 0
     assert figures["mode_en_on_settle_ns"] == pytest.approx(10 * math.log(10), abs=1.0)
     assert figures["mode_band_low_settle_ns"] == pytest.approx(15 * math.log(8), abs=1.0)
@@ -226,37 +214,37 @@ def test_mode_sequence(tmp_path, capsys):
     assert figures["mode_off_out_mvppd"] < 1.0
 
 
-def test_mode_worst_in_other_order(tmp_path, capsys):
+def test_mode_worst_in_other_order(tmp_path, run_post):
     mode_record(tmp_path, taus=(20e-9, 5e-9, 6e-9))
-    code, figures, _ = run_post(mode, tmp_path, capsys)
+    code, figures, _ = run_post(mode, tmp_path)
     assert code == 0
     assert figures["settle_ns"] == pytest.approx(20 * math.log(10), abs=1.0)
 
 
 @pytest.mark.parametrize("case", ["low_band_at_3ghz", "high_band_dies"])
-def test_mode_no_figure(tmp_path, capsys, case):
+def test_mode_no_figure(tmp_path, run_post, case):
     high = bands.typical_hz(1, 0.9)
     if case == "low_band_at_3ghz":
         mode_record(tmp_path, freqs=(high, 3.0e9, high))
     else:
         mode_record(tmp_path, dying=2)
-    code, figures, _ = run_post(mode, tmp_path, capsys)
+    code, figures, _ = run_post(mode, tmp_path)
     assert code == 0
     assert "settle_ns" not in figures
     assert "off_ua" in figures
 
 
-def test_mode_bad_records(tmp_path, capsys):
+def test_mode_bad_records(tmp_path, run_post):
     mode_record(tmp_path, columns=["idd_ua"])
-    code, _, err = run_post(mode, tmp_path, capsys)
+    code, _, err = run_post(mode, tmp_path)
     assert code == 2 and "idd_ua" in err
 
     (tmp_path / "mode.txt").unlink()
-    code, _, err = run_post(mode, tmp_path, capsys)
+    code, _, err = run_post(mode, tmp_path)
     assert code == 2 and "not found" in err
 
 
-def test_mode_needs_every_edge(tmp_path, capsys):
+def test_mode_needs_every_edge(tmp_path, run_post):
     mode_record(tmp_path)
     path = tmp_path / "mode.txt"
     lines = path.read_text().splitlines()
@@ -264,7 +252,7 @@ def test_mode_needs_every_edge(tmp_path, capsys):
     data = np.loadtxt(path, skiprows=1)
     data[:, header.index("band")] = np.where(data[:, 0] > EVENTS[1], 0.0, VDD)
     np.savetxt(path, data, fmt="%.9e", header=" ".join(header), comments="")
-    code, figures, err = run_post(mode, tmp_path, capsys)
+    code, figures, err = run_post(mode, tmp_path)
     assert code == 2 and "band has edges" in err and not figures
 
 
@@ -282,20 +270,20 @@ def match_point(folder, band, vtune, vppd, freq=None):
 
 
 @pytest.mark.parametrize("low, high", [(0.45, 0.50), (0.52, 0.47)])
-def test_match_weakest(tmp_path, capsys, low, high):
+def test_match_weakest(tmp_path, run_post, low, high):
     (band_low, vtune_low), (band_high, vtune_high) = match.POINTS
     match_point(tmp_path, band_low, vtune_low, low)
     match_point(tmp_path, band_high, vtune_high, high)
-    code, figures, _ = run_post(match, tmp_path, capsys)
+    code, figures, _ = run_post(match, tmp_path)
     assert code == 0
     assert figures["vout_min_mvppd"] == pytest.approx(1e3 * min(low, high), rel=5e-3)
 
 
-def test_match_low_band_run_at_3ghz(tmp_path, capsys):
+def test_match_low_band_run_at_3ghz(tmp_path, run_post):
     (band_low, vtune_low), (band_high, vtune_high) = match.POINTS
     match_point(tmp_path, band_low, vtune_low, 0.6, freq=3.0e9)
     match_point(tmp_path, band_high, vtune_high, 0.6)
-    code, figures, _ = run_post(match, tmp_path, capsys)
+    code, figures, _ = run_post(match, tmp_path)
     assert code == 0
     assert "vout_min_mvppd" not in figures
 
@@ -352,11 +340,11 @@ RIPPLES = {(band, vtune): 0.010 + 0.002 * k for band in (0, 1)
            for k, vtune in enumerate(tune.VTUNE)}
 
 
-def test_tune_ripple_and_rate(tmp_path, capsys):
+def test_tune_ripple_and_rate(tmp_path, run_post):
     ripples = dict(RIPPLES)
     ripples[1, 0.6] = 0.0712
     tune_run(tmp_path, ripples)
-    code, figures, _ = run_post(tune, tmp_path, capsys)
+    code, figures, _ = run_post(tune, tmp_path)
     assert code == 0
     assert figures["tune_low_0v2_vtune_ripple_mv"] == pytest.approx(10.0, abs=0.05)
     assert figures["tune_low_1v6_vtune_ripple_mv"] == pytest.approx(24.0, abs=0.05)
@@ -368,7 +356,7 @@ def test_tune_ripple_and_rate(tmp_path, capsys):
     assert figures["tune_run_s_per_ns"] == pytest.approx(0.5, rel=1e-6)
 
 
-def test_tune_missing_vtune_column(tmp_path, capsys):
+def test_tune_missing_vtune_column(tmp_path, run_post):
     tune_run(tmp_path, RIPPLES)
     path = tmp_path / "tune_0_0.8.txt"
     lines = path.read_text().splitlines()
@@ -377,5 +365,5 @@ def test_tune_missing_vtune_column(tmp_path, capsys):
     keep = [k for k, name in enumerate(header) if name != "vtune"]
     np.savetxt(path, data[:, keep], fmt="%.9e", header=" ".join(header[k] for k in keep),
                comments="")
-    code, figures, err = run_post(tune, tmp_path, capsys)
+    code, figures, err = run_post(tune, tmp_path)
     assert code == 2 and "vtune" in err and not figures

@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from edevo import bands, kvco_fine
-from edevo.cli import run
 
 STEP = 5e-12
 
@@ -32,18 +31,6 @@ def sweep(folder, steep_low, steep_high, slope_ghz_v=1.1, skip=None):
                 write_point(folder, band, vtune, freq)
 
 
-def run_post(folder, capsys):
-    with pytest.raises(SystemExit) as stop:
-        run(kvco_fine.main, [str(folder)])
-    out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name] = float(value)
-    return stop.value.code, figures, out.err
-
-
 def test_grid():
     assert len(kvco_fine.VTUNE) == 29
     assert kvco_fine.VTUNE[0] == 0.2 and kvco_fine.VTUNE[-1] == 1.6
@@ -51,9 +38,9 @@ def test_grid():
 
 
 @pytest.mark.parametrize("steep_low, steep_high", [(0, 27), (27, 0), (13, 9)])
-def test_steepest_segment(tmp_path, capsys, steep_low, steep_high):
+def test_steepest_segment(tmp_path, run_post, steep_low, steep_high):
     sweep(tmp_path, steep_low, steep_high, slope_ghz_v=1.1)
-    code, figures, _ = run_post(tmp_path, capsys)
+    code, figures, _ = run_post(kvco_fine, tmp_path)
     assert code == 0
     for name, steep in (("low", steep_low), ("high", steep_high)):
         assert figures[f"kvco_fine_{name}_ghz_v"] == pytest.approx(1.1, abs=2e-3)
@@ -63,27 +50,27 @@ def test_steepest_segment(tmp_path, capsys, steep_low, steep_high):
     assert figures["kvco_fine_low_0v20_f_ghz"] == pytest.approx(bands.TYPICAL_GHZ[0][0], rel=1e-4)
 
 
-def test_coarse_grid_misses_a_steep_step(tmp_path, capsys):
+def test_coarse_grid_misses_a_steep_step(tmp_path, run_post):
     # A steep 50 mV step inside one 200 mV interval is averaged out on the coarse grid.
     sweep(tmp_path, 14, 14, slope_ghz_v=2.0)
-    code, figures, _ = run_post(tmp_path, capsys)
+    code, figures, _ = run_post(kvco_fine, tmp_path)
     assert code == 0
     assert figures["kvco_fine_low_ghz_v"] == pytest.approx(2.0, abs=3e-3)
     assert figures["kvco_coarse_low_ghz_v"] < 1.2
 
 
-def test_missing_point_fails(tmp_path, capsys):
+def test_missing_point_fails(tmp_path, run_post):
     sweep(tmp_path, 3, 5, skip=(1, 0.85))
-    code, figures, err = run_post(tmp_path, capsys)
+    code, figures, err = run_post(kvco_fine, tmp_path)
     assert code == 2
     assert "no waveform for band 1 at vtune 0.85 V" in err
     assert not any(name.startswith("kvco_fine_") and name.endswith("_ghz_v") for name in figures)
 
 
-def test_point_without_tone_fails(tmp_path, capsys):
+def test_point_without_tone_fails(tmp_path, run_post):
     sweep(tmp_path, 3, 5)
     write_point(tmp_path, 0, 0.5, 5.0e9)
-    code, figures, err = run_post(tmp_path, capsys)
+    code, figures, err = run_post(kvco_fine, tmp_path)
     assert code == 2
     assert "kvco_0_0.50.txt: no steady output tone" in err
     assert "low 0.50 V" in err

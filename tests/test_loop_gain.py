@@ -5,19 +5,6 @@ import pytest
 
 from edevo import bands, loop_gain
 from edevo.wave import MeasureError
-from edevo.cli import run
-
-
-def run_post(module, folder, capsys):
-    with pytest.raises(SystemExit) as stop:
-        run(module.main, [str(folder)])
-    out = capsys.readouterr()
-    figures = {}
-    for line in out.out.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name] = float(value)
-    return stop.value.code, figures, out.err
 
 
 def tank(frequency, f0, g_loss, g_core, c=1e-12):
@@ -56,10 +43,10 @@ def test_loop_gain_below_one_is_measured():
 
 
 @pytest.mark.parametrize("gains", [(2.6, 2.1), (2.1, 2.6)])
-def test_worst_core_in_both_orders(tmp_path, capsys, gains):
+def test_worst_core_in_both_orders(tmp_path, run_post, gains):
     sweep_pair(tmp_path, 0, bands.typical_hz(0, 0.2), gains[0])
     sweep_pair(tmp_path, 1, bands.typical_hz(1, 0.2), gains[1])
-    code, figures, _ = run_post(loop_gain, tmp_path, capsys)
+    code, figures, _ = run_post(loop_gain, tmp_path)
     assert code == 0
     assert figures["loop_gain_low"] == pytest.approx(gains[0], rel=1e-3)
     assert figures["loop_gain_high"] == pytest.approx(gains[1], rel=1e-3)
@@ -88,22 +75,22 @@ def test_resonance_outside_the_window_fails():
                             tank(frequency, 3.6e9, 2.5e-3, 0.0), (2.5e9, 3.0e9))
 
 
-def test_missing_off_sweep_fails(tmp_path, capsys):
+def test_missing_off_sweep_fails(tmp_path, run_post):
     sweep_pair(tmp_path, 0, bands.typical_hz(0, 0.2), 2.5)
     sweep_pair(tmp_path, 1, bands.typical_hz(1, 0.2), 2.5)
     (tmp_path / "loop_1_1.txt").unlink()
-    code, figures, err = run_post(loop_gain, tmp_path, capsys)
+    code, figures, err = run_post(loop_gain, tmp_path)
     assert code == 2
     assert "loop_gain_min" not in figures
     assert "not found" in err
 
 
-def test_truncated_sweep_fails(tmp_path, capsys):
+def test_truncated_sweep_fails(tmp_path, run_post):
     sweep_pair(tmp_path, 0, bands.typical_hz(0, 0.2), 2.5)
     sweep_pair(tmp_path, 1, bands.typical_hz(1, 0.2), 2.5)
     path = tmp_path / "loop_0_0.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:600] + [lines[600][:20]]) + "\n")
-    code, figures, _ = run_post(loop_gain, tmp_path, capsys)
+    code, figures, _ = run_post(loop_gain, tmp_path)
     assert code == 2
     assert figures == {}
