@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from edevo import bands, match, mode, startup, tune
-from edevo.cli import run
 from edevo.wave import MeasureError
 
 ROOT = Path(__file__).parent.parent
