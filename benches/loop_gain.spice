@@ -13,6 +13,7 @@ Edevo small-signal loop gain of each core at the bottom of its band
 * taken as 120 ohm in series with 24 fF at vtune 0.2 V. Each group's branch is Cs (four cw squares
 * at 2 fF/um2) in series with count fingers, so G = (w Cser)^2 Rfinger/count per group and side.
 .param rfinger=120 cfinger=24f cmim=2f
+* The array sizes below must equal xvar1 and xvar2 in vco_core (tests/test_bench_sizes.py).
 .param count1=58 cw1=22.5 count2=26 cw2=15.1
 .param cs1={4*cw1*cw1*cmim} cv1={count1*cfinger} cser1={cs1*cv1/(cs1+cv1)}
 .param cs2={4*cw2*cw2*cmim} cv2={count2*cfinger} cser2={cs2*cv2/(cs2+cv2)}

@@ -37,14 +37,14 @@ C {devices/lab_pin.sym} 900 120 0 0 {name=l11 lab=t1n}
 C {devices/lab_pin.sym} 900 140 0 0 {name=l12 lab=t1p}
 C {devices/lab_pin.sym} 1100 160 0 1 {name=l13 lab=s1}
 C {devices/lab_pin.sym} 1100 180 0 1 {name=l14 lab=vss}
-T {24 um per side switches the 3 mA tail fully} 920 50 0 0 0.2 0.2 {}
+T {64 um per side, loop gain of 2 at the bottom of the low band at hot corners} 920 50 0 0 0.2 0.2 {}
 C {vco_tail.sym} 1000 450 0 0 {name=xtail1 count=30}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l15 lab=s1}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l16 lab=vbn}
 C {devices/lab_pin.sym} 900 450 0 0 {name=l17 lab=lb_on}
 C {devices/lab_pin.sym} 900 470 0 0 {name=l18 lab=lb_off}
 C {devices/lab_pin.sym} 1100 450 0 1 {name=l19 lab=vss}
-T {3.0 mA} 920 360 0 0 0.2 0.2 {}
+T {3.0 mA, 30 units of 100 uA} 920 360 0 0 0.2 0.2 {}
 C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=58 cw=22.5 cf=2}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l20 lab=t1p}
 C {devices/lab_pin.sym} 1100 750 0 1 {name=l21 lab=t1n}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 900 730 0 0 {name=l22 lab=vtune}
 C {devices/lab_pin.sym} 900 750 0 0 {name=l23 lab=vbh}
 C {devices/lab_pin.sym} 900 770 0 0 {name=l24 lab=vbl}
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l25 lab=vss}
-T {Cs three times the varactor, 2.22 to 2.86 GHz on 4 nH} 920 660 0 0 0.2 0.2 {}
+T {58 fingers a group, Cs four 22.5 um squares, 2.28 to 3.03 GHz on 3.8 nH (extracted, tt)} 920 660 0 0 0.2 0.2 {}
 T {CORE 2, BOTH BANDS} 1520 -60 0 0 0.3 0.3 {}
 C {vco_pair.sym} 1700 150 0 0 {name=xpair2 w=4 count=16}
 C {devices/lab_pin.sym} 1800 120 0 1 {name=l26 lab=t2p}
@@ -61,14 +61,14 @@ C {devices/lab_pin.sym} 1600 120 0 0 {name=l28 lab=g2p}
 C {devices/lab_pin.sym} 1600 140 0 0 {name=l29 lab=g2n}
 C {devices/lab_pin.sym} 1800 160 0 1 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 1800 180 0 1 {name=l31 lab=vss}
-T {48 um per side keeps the tail out of triode at 3.5 mA} 1620 50 0 0 0.2 0.2 {}
+T {64 um per side, gm for a loop gain of 2 without lowering the divider ratio much} 1620 50 0 0 0.2 0.2 {}
 C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=40}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l32 lab=s2}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} 1600 450 0 0 {name=l34 lab=run}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l35 lab=run_n}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l36 lab=vss}
-T {3.0 mA, high-band swing under the device limit} 1620 360 0 0 0.2 0.2 {}
+T {4.0 mA, loop gain of 2 at the bottom of the high band, drain-source peak under 1.92 V} 1620 360 0 0 0.2 0.2 {}
 C {vco_tail.sym} 1700 750 0 0 {name=xtail2b count=5}
 C {devices/lab_pin.sym} 1800 730 0 1 {name=l37 lab=s2}
 C {devices/lab_pin.sym} 1600 730 0 0 {name=l38 lab=vbn}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1600 1030 0 0 {name=l44 lab=vtune}
 C {devices/lab_pin.sym} 1600 1050 0 0 {name=l45 lab=vbh}
 C {devices/lab_pin.sym} 1600 1070 0 0 {name=l46 lab=vbl}
 C {devices/lab_pin.sym} 1800 1070 0 1 {name=l47 lab=vss}
-T {Cs three times the varactor, 2.77 to 3.50 GHz on 3 nH} 1620 960 0 0 0.2 0.2 {}
+T {26 fingers a group, Cs four 15.1 um squares, 2.92 to 3.44 GHz on 3.1 nH (extracted, tt)} 1620 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 150 0 0 {name=rg2p W=0.35 L=25}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l48 lab=g2p}
 C {devices/lab_pin.sym} 2300 120 0 0 {name=l49 lab=vdd}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 500 1110 0 0 {name=l85 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1080 0 0 {name=cvt4 W=25 L=25}
 C {devices/lab_pin.sym} 650 1050 0 0 {name=l86 lab=vtune}
 C {devices/lab_pin.sym} 650 1110 0 0 {name=l87 lab=vss}
-T {sixteen 25 um squares, 20 pF, about 9 mV of ripple at 2f at worst} 230 1030 0 0 0.2 0.2 {}
+T {sixteen 25 um squares, 20 pF, at most 15 mVpp of ripple at 2f} 230 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1080 0 0 {name=cvt5 W=25 L=25}
 C {devices/lab_pin.sym} 800 1050 0 0 {name=l208 lab=vtune}
 C {devices/lab_pin.sym} 800 1110 0 0 {name=l209 lab=vss}

@@ -55,7 +55,7 @@ Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold
 
 The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
 
-Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. One whole `signoff run signoff/vco.toml` took 9 minutes for the benches and 5.3 minutes for the planted fault on 8 cores, and the whole of `.ci/run` in a clean clone with an empty HOME took 847 s on 8 cores (it prints its wall time at its end). The 2-core time was not measured; from the CPU time of the run (about 45 CPU minutes for the benches) it is estimated at well over 30 minutes.
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. One whole `signoff run signoff/vco.toml` took 9 minutes for the benches and 5.3 minutes for the planted fault on 8 cores, and the whole of `.ci/run` in a clean clone with an empty HOME took 847 s on 8 cores (it prints its wall time at its end). The 2-core time was not measured. From the CPU time of an earlier whole run (about 43 CPU minutes for the benches, before the fault's 5 minutes) it is estimated at 25 to 30 minutes.
 
 Not run yet: the model and its phase-noise estimates, the logic's own bench, reset test and flow, the varactor_q and buffer benches at the crossings, and mismatch at any corner but tt.
 

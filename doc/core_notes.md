@@ -27,7 +27,7 @@ vtune is decoupled inside the core by 20 pF of MIM to vss, because the varactors
 | Cc | 17 x 17 um each side of a 20/0.15 um switch, per side | 0.29 pF in series, as before |
 | Csw | 18 x 18 um per side, 80/0.15 um switch across the plates | tank 2 near the low-band signal |
 | core 2 gate feed | 0.35 x 25 um from vdd | keeps core 2's source high, so its drain-source peak stays under 1.92 V, and settles the gate bias in about 50 ns |
-| vtune decoupling | sixteen 25 um squares, 20 pF | ripple of about 12 mVpp at worst |
+| vtune decoupling | sixteen 25 um squares, 20 pF | ripple of at most 15 mVpp (tune bench, extracted core) |
 | ladder | vbh 1.48 V, vbl 1.03 V, vsw 0.65 V at 1.8 V | 0.8 pF decoupling per tap |
 | reference filter | 2 kohm, 0.8 pF | corner near 25 MHz with the tail gates on it |
 | tail gate switch | 8/0.15 um per tail | passes vbn quickly at ss_cold |
@@ -44,4 +44,4 @@ The core is drawn by `layout/vco_core.tcl` (`make layout`), which places the kit
 
 signoff extracts the layout (capacitance only), and `scripts/merge_fingers.py` merges Magic's one device a finger back into multi-finger devices with summed widths and junction areas, keeping every extracted capacitor. Every transistor row of `signoff/vco.toml` simulates that netlist, and `signoff/vco_core.toml` holds the drawn core's DRC, LVS and the loop-gain row on it.
 
-The extraction lowered the bands by 5 to 9% against the schematic. Most of the added capacitance is on the varactor gate nodes (about 45 fF to vss and 43 fF to vtune for each array 1 gate node), because the varactor rows and lines sit under the MIM bottom plates, and it raises the varactor's smallest capacitance. The tank nets carry 20 to 60 fF of real wiring each, and Magic adds the metal 4 over metal 3 overlap of every MIM beside the device, which for the series capacitors only adds to Cs.
+The first extraction lowered the bands by 5 to 8% against the schematic. Most of the added capacitance is on the varactor gate nodes (about 45 fF to vss and 43 fF to vtune for each array 1 gate node), because the varactor rows and lines sit under the MIM bottom plates, and it raises the varactor's smallest capacitance. The tank nets carry 20 to 60 fF of real wiring each, and Magic adds the metal 4 over metal 3 overlap of every MIM beside the device, which for the series capacitors only adds to Cs.

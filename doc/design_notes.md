@@ -11,7 +11,7 @@
 - Both pairs are 64/0.15 um per side and the tanks are 3.8 nH (core 1) and 3.1 nH (core 2), set when the bands were re-centred on the extracted core.
 - Each inductor carries port-to-substrate and across-winding capacitance scaled from the kit's spiral models, 159 and 41 fF at 3 nH, 230 and 63 fF at 4 nH (and 166 and 43 fF at 3.1 nH). The fixed tank MIMs shrank to make room for it.
 - Each varactor's series capacitor is four MIM units (22.5 um squares for 58 units in array 1, 15.1 um squares for 26 units in array 2), because the kit's MIM generator stops at 30 um a side. Array 1 grew and array 2 shrank so that the split between the bands sits near 2.95 GHz, which keeps the bottom of the high band, where core 2's loop gain is least, as high as the overlap allows.
-- vtune is decoupled by 20 pF of MIM inside the core. With none the vtune pin carried 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm, with 5 pF still 37 mVpp, and with 20 pF at most about 12 mVpp at tt (tune bench, vtune_ripple_max_mv).
+- vtune is decoupled by 20 pF of MIM inside the core. With none the vtune pin carried 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm, with 5 pF still 37 mVpp, and with 20 pF at most about 12 mVpp at tt on the schematic and 14 to 15 mVpp on the extracted core at the three corners (tune bench, vtune_ripple_max_mv). That is more than the few mV the plan aimed at.
 - The output followers sit in isolated p-wells with their bodies on their sources (see the buffer notes). With the body on vss the output common mode fell to 0.90 V at ss_cold.
 
 - The mirror gate filter is 2 kohm with 0.8 pF, not 10 kohm, and each tail's gate switch is 8/0.15 um, not 1/0.15 um. See the start-up failure below.
@@ -22,7 +22,7 @@ The whole circuit met every row at the three corners with core 2's small-signal 
 
 - Cc now opens in the high band (a vco_coupler on lb_on), which alone took core 2's loop gain at ff_hot from 1.0 to 2.0 with Cx and Cy at 24 um and core 1's pair at 48 um.
 - Cx and Cy went to 30 um, both pairs to 64 um, tail 2 to 3.4 mA and L2 to 3.3 nH. Each step added 3 to 10%, and wider pairs added little beyond 64 um because their gate capacitance lowers the divider ratio.
-- A wider coupling switch does not help. At ff_hot 40 um gave 2.37 and 80 um 2.23 against 2.38 at 20 um, because the switch's own capacitance loads the divider.
+- A wider coupling switch does not help. At ff_hot on the schematic (a copy of the loop-gain run's netlist with the switch widened) 40 um gave 2.37 and 80 um 2.23 against 2.38 at 20 um, because the switch's own capacitance loads the divider.
 - The loop gain falls as the bottom of the high band moves down, since the inductor's parallel resistance grows with frequency at a fixed series resistance. The band placement therefore trades overlap against core 2's margin.
 
 On the schematic with estimated wire loads `signoff sim signoff/vco.toml loop_gain` gave 2.50 at tt, 2.61 at ss_cold and 2.30 at ff_hot (the smaller core). The extracted core's figures are in the README, and the crossings in the crossing notes.
