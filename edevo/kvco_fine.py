@@ -4,10 +4,8 @@ import numpy as np
 
 from edevo import bands
 from edevo.cli import elapsed_seconds, figure, run
-from edevo.measure import kvco_max, swing, tone
-from edevo.startup import run_folder
-from edevo.tune import FOLLOW_TOLERANCE
-from edevo.wave import MeasureError, read_wave
+from edevo.measure import FOLLOW_TOLERANCE, kvco_max, swing, tone
+from edevo.wave import MeasureError, label, point_file, read_run, run_folder
 
 STEP_V = 0.05
 VTUNE = tuple(round(0.2 + STEP_V * k, 2) for k in range(29))
@@ -15,21 +13,9 @@ COARSE = VTUNE[::4]  # the tuning bench's eight points, 200 mV apart
 COLUMNS = ("time", "outp", "outn", "xdut.t1p", "xdut.t1n")
 
 
-def label(vtune):
-    return f"{vtune:.2f}".replace(".", "v")
-
-
-def point_file(folder, band, vtune):
-    # The deck writes each loop value with two decimals.
-    path = folder / f"kvco_{band}_{vtune:.2f}.txt"
-    if not path.is_file():
-        raise MeasureError(f"{folder}: no waveform for band {band} at vtune {vtune:.2f} V")
-    return path
-
-
 def point_frequency(path, band, vtune):
     """Output frequency in Hz of one point, or None with the reason on stderr."""
-    wave = read_wave(path, required=COLUMNS, repeated_scale=True)
+    wave = read_run(path, COLUMNS)
     t = wave["time"]
     start = t[0]
     window = bands.window(band, vtune)
@@ -65,12 +51,16 @@ def steepest(vtune_list, freq_list):
 
 def main(argv):
     folder = run_folder(argv)
-    freqs = {(band, vtune): point_frequency(point_file(folder, band, vtune), band, vtune)
-             for band in bands.NAMES for vtune in VTUNE}
+    # The deck lists each loop value with two decimals, which the file names keep.
+    freqs = {}
+    for band in bands.NAMES:
+        for vtune in VTUNE:
+            path = point_file(folder, "kvco", band, vtune, spellings=(".2f",))
+            freqs[band, vtune] = point_frequency(path, band, vtune)
 
     # EACH POINT
     for (band, vtune), freq in sorted(freqs.items()):
-        figure(f"kvco_fine_{bands.NAMES[band]}_{label(vtune)}_f_ghz", freq, 1e-9, 5)
+        figure(f"kvco_fine_{bands.NAMES[band]}_{label(vtune, 2)}_f_ghz", freq, 1e-9, 5)
 
     # A missing point would hide the steepest segment, so the run fails instead of
     # printing a slope over a gap.

@@ -2,11 +2,9 @@ import numpy as np
 
 from edevo import bands
 from edevo.cli import figure, run
-from edevo.startup import run_folder
-from edevo.wave import MeasureError, read_wave
+from edevo.wave import MeasureError, read_wave, run_folder
 
 VTUNE = 0.2  # bottom of each band, where the tank loss is highest
-CORES = {0: "low", 1: "high"}
 
 
 def admittance(path):
@@ -55,7 +53,7 @@ def loop_gain(frequency, y_on, y_off, window_hz):
 def main(argv):
     folder = run_folder(argv)
     gains = []
-    for band, name in CORES.items():
+    for band, name in bands.NAMES.items():
         frequency, y_on = admittance(folder / f"loop_{band}_0.txt")
         frequency_off, y_off = admittance(folder / f"loop_{band}_1.txt")
         if not np.array_equal(frequency, frequency_off):

@@ -1,10 +1,9 @@
 import sys
 
 from edevo import bands
-from edevo.cli import run
-from edevo.measure import swing, tone, worst
-from edevo.startup import (FOLLOW_TOLERANCE, elapsed_seconds, figure, label, point_file, read_run,
-                           run_folder)
+from edevo.cli import elapsed_seconds, figure, run
+from edevo.measure import FOLLOW_TOLERANCE, swing, tone, worst
+from edevo.wave import label, point_file, read_run, run_folder
 
 # Weakest output of each band in the tune runs at every corner
 POINTS = [(0, 0.2), (1, 0.2)]

@@ -1,11 +1,15 @@
 import math
+import sys
 from typing import NamedTuple
 
 import numpy as np
 
+from edevo import bands
 from edevo.wave import MeasureError, check_trace, finite_number
 
 MIN_CYCLES = 4
+TAIL_NS = 20.0  # final tone of a settling record
+FOLLOW_TOLERANCE = 2e-3  # output must track tank 1 in the low band
 
 
 class NoTone(MeasureError):
@@ -242,6 +246,45 @@ def settle_time(t, vp, vn, t_event, window_hz, min_vppd=0.4, frac=0.9, tail_ns=2
             settled = max(settled, env.time[k] + step * (env.time[k + 1] - env.time[k]))
 
     return float(settled - t_event)
+
+
+def final_tone(t, vp, vn):
+    try:
+        return tone(t, vp, vn, t[-1] - TAIL_NS * 1e-9)
+    except NoTone:
+        return None
+
+
+def settle(wave, t_event, t_stop, band, vtune, name, freq_tol=None):
+    """(Seconds from t_event until the output settles in the band's window, final tone).
+
+    The seconds are None, with the reason on stderr, when it does not settle. Only the record
+    up to t_stop is used. In the low band the final output must also run at tank 1's
+    frequency, so that core 2 oscillating alone is not taken for the low band.
+    """
+    t = wave["time"]
+    inside = t <= t_stop
+    t = t[inside]
+    vp, vn = wave["outp"][inside], wave["outn"][inside]
+    allowed = bands.window(band, vtune)
+
+    seconds = settle_time(t, vp, vn, t_event, allowed, tail_ns=TAIL_NS, freq_tol=freq_tol)
+    final = final_tone(t, vp, vn)
+    if seconds is None:
+        found = "no tone" if final is None else \
+            f"{final.freq_hz / 1e9:.4f} GHz at {final.vppd * 1e3:.1f} mVppd"
+        print(f"{name}: final output {found}, not a steady tone of at least 400 mVppd in "
+              f"{allowed[0] / 1e9:.3f} to {allowed[1] / 1e9:.3f} GHz", file=sys.stderr)
+        return None, final
+
+    if band == 0:
+        tank1 = final_tone(t, wave["xdut.t1p"][inside], wave["xdut.t1n"][inside])
+        if tank1 is None or abs(final.freq_hz / tank1.freq_hz - 1) > FOLLOW_TOLERANCE:
+            found = "no tone" if tank1 is None else f"{tank1.freq_hz / 1e9:.4f} GHz"
+            print(f"{name}: output at {final.freq_hz / 1e9:.4f} GHz does not follow tank 1 "
+                  f"({found})", file=sys.stderr)
+            return None, final
+    return seconds, final
 
 
 # FIGURES ACROSS POINTS

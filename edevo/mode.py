@@ -2,10 +2,9 @@ import sys
 
 import numpy as np
 
-from edevo.cli import run
-from edevo.measure import worst
-from edevo.startup import elapsed_seconds, edges, figure, logic_level, read_run, run_folder, settle
-from edevo.wave import MeasureError
+from edevo.cli import elapsed_seconds, figure, run
+from edevo.measure import settle, worst
+from edevo.wave import MeasureError, edges, logic_level, read_run, run_folder
 
 COLUMNS = ("time", "vdd", "vtune", "en", "band", "outp", "outn", "xdut.t1p", "xdut.t1n", "idd_ua")
 FREQ_TOL = 0.01

@@ -1,37 +1,22 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from edevo import bands
 from edevo.cli import elapsed_seconds, figure, run
-from edevo.measure import kvco_max, overlap_pct, peak_to_peak, swing, tone, worst
+from edevo.measure import (FOLLOW_TOLERANCE, kvco_max, overlap_pct, peak_to_peak, swing, tone,
+                           worst)
 from edevo.netlist import mos_devices, peak_stress
-from edevo.wave import MeasureError, read_wave
+from edevo.wave import label, point_file, read_run, run_folder
 
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
-BANDS = {0: "low", 1: "high"}
-FOLLOW_TOLERANCE = 2e-3  # tank 2 must track tank 1 in the low band
+COLUMNS = ("time", "outp", "outn", "idd_ma", "xdut.t1p", "xdut.t1n", "xdut.t2p", "xdut.t2n",
+           "vtune")
 STRESSED = ("xdut.xcore.", "xdut.xbuf.")
 
 
-def label(vtune):
-    return f"{vtune:.1f}".replace(".", "v")
-
-
-def point_file(folder, band, vtune):
-    # The deck names its files after ngspice's own print of the loop values.
-    for text in (f"{vtune:g}", f"{vtune:.1f}"):
-        path = folder / f"tune_{band}_{text}.txt"
-        if path.is_file():
-            return path
-    raise MeasureError(f"{folder}: no waveform for band {band} at vtune {vtune} V")
-
-
 def measure_point(path, band, vtune, devices):
-    wave = read_wave(path, required=("time", "outp", "outn", "idd_ma", "xdut.t1p", "xdut.t1n",
-                                     "xdut.t2p", "xdut.t2n", "vtune"), repeated_scale=True)
+    wave = read_run(path, COLUMNS)
     t = wave["time"]
     start = t[0]
     window = bands.window(band, vtune)
@@ -66,17 +51,16 @@ def measure_point(path, band, vtune, devices):
 
 
 def main(argv):
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
-    if not folder.is_dir():
-        raise MeasureError(f"run folder {folder} not found (set SIGNOFF_DIR)")
+    folder = run_folder(argv)
     devices = [device for device in mos_devices(folder / "run.sp") if device.path.startswith(STRESSED)]
 
-    points = {(band, vtune): measure_point(point_file(folder, band, vtune), band, vtune, devices)
-              for band in BANDS for vtune in VTUNE}
+    points = {(band, vtune): measure_point(point_file(folder, "tune", band, vtune), band, vtune,
+                                           devices)
+              for band in bands.NAMES for vtune in VTUNE}
 
     # EACH POINT
     for (band, vtune), point in sorted(points.items()):
-        name = f"tune_{BANDS[band]}_{label(vtune)}"
+        name = f"tune_{bands.NAMES[band]}_{label(vtune)}"
         figure(f"{name}_f_ghz", point["freq"], 1e-9, 5)
         figure(f"{name}_out_mvppd", point["vout"], 1e3, 1)
         figure(f"{name}_tank1_mvppd", point["tank1"], 1e3, 1)

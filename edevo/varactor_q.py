@@ -1,10 +1,7 @@
-import os
 import re
-import sys
-from pathlib import Path
 
 from edevo.cli import figure, run
-from edevo.wave import MeasureError, finite_number
+from edevo.wave import MeasureError, finite_number, label, run_folder
 
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 LINE = re.compile(r"^vq\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -28,13 +25,13 @@ def read_points(log):
 
 
 def main(argv):
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    # A missing folder is reported as a missing run log.
+    folder = run_folder(argv, must_exist=False)
     points = read_points(folder / "run.log")
     for vtune in VTUNE:
         capacitance, quality = points[round(vtune, 3)]
-        label = f"{vtune:.1f}".replace(".", "v")
-        figure(f"varactor_{label}_pf", capacitance, 1.0, 3)
-        figure(f"varactor_{label}_q", quality, 1.0, 1)
+        figure(f"varactor_{label(vtune)}_pf", capacitance, 1.0, 3)
+        figure(f"varactor_{label(vtune)}_q", quality, 1.0, 1)
     figure("varactor_q_min", min(quality for _, quality in points.values()), 1.0, 1)
     return 0
 

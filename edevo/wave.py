@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -128,3 +129,51 @@ def finite_number(value, what):
     if not math.isfinite(number):
         raise MeasureError(f"{what} is not finite: {value!r}")
     return number
+
+
+# RUN FOLDERS
+
+def run_folder(argv, must_exist=True):
+    """Folder of one bench run: the first argument, else SIGNOFF_DIR."""
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    if must_exist and not folder.is_dir():
+        raise MeasureError(f"run folder {folder} not found (set SIGNOFF_DIR)")
+    return folder
+
+
+def point_file(folder, stem, band, vtune, spellings=("g", ".1f")):
+    """Waveform file {stem}_{band}_{vtune}.txt of one point, trying each spelling in turn."""
+    # ngspice names the files after its own print of the loop value.
+    for spelling in spellings:
+        path = folder / f"{stem}_{band}_{vtune:{spelling}}.txt"
+        if path.is_file():
+            return path
+    shown = f"{vtune:{spellings[-1]}}"
+    raise MeasureError(f"{folder}: no waveform for band {band} at vtune {shown} V")
+
+
+def read_run(path, columns):
+    """Read a transient file written with 'wrdata ... all', which repeats the time column."""
+    return read_wave(path, required=columns, repeated_scale=True)
+
+
+def label(vtune, decimals=1):
+    return f"{vtune:.{decimals}f}".replace(".", "v")
+
+
+# LOGIC LEVELS
+
+def edges(t, v, level):
+    """(time, +1 rising or -1 falling) of each crossing of level, interpolated between samples."""
+    above = v >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    before, after = v[index], v[index + 1]
+    times = t[index] + (level - before) * (t[index + 1] - t[index]) / (after - before)
+    return [(float(time), 1 if above[k + 1] else -1) for k, time in zip(index, times)]
+
+
+def logic_level(wave):
+    supply = float(np.median(wave["vdd"]))
+    if supply < 1.0:
+        raise MeasureError(f"bench supply reads {supply:.3f} V, no logic level")
+    return 0.5 * supply
