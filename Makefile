@@ -7,6 +7,7 @@ include mk/logic.mk
 include mk/xschem.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/plots.mk
 
 .PHONY: all netlists test clean
 
