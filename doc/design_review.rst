@@ -23,7 +23,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - band coverage
      - NMOS switch sized as a tank element
      - f_high_ghz at the corners, and a one-off AC loop-gain run of core 2 against an ideal switch
-     - f_high_ghz met at every corner. The one-off run (design notes, start-up margin) gives core 2 a loop gain of 2.61 at ss_cold and 2.38 at ff_hot, against 2.5 asked there, and a pull of 6.5% and 4.5% against an ideal switch, against 1% asked. The switch's own capacitance sets the pull and a wider switch lowers the loop gain, so the 20 um switch stays and this stays open in the pending list (review-2). The loop_gain row (at least 2) is met
+     - f_high_ghz met at every corner. The one-off run on the extracted core (design notes, start-up margin) gives core 2 a loop gain of 2.63 at ss_cold and 2.40 at ff_hot against 2.5 asked, and against an ideal switch a pull of 0.86% and 0.77% of the tails-off resonance (1% asked) but 7.8% and 6.2% of the tails-on one. The 20 um switch stays and the item stays open in the pending list (review-2). The loop_gain row (at least 2) is met
    * - 3
      - tank 2 far above the low-band signal, output under 400 mVppd
      - output row
@@ -46,14 +46,14 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - phase-noise budget used too high a Q and too low a noise factor
      - margin
      - per-edge Rp, tail filter, F from .noise
-     - model bench pn rows
-     - pending, model not built
+     - model bench pn rows at the three corners (pn_2g5_dbc, pn_3g125_dbc), stretch row printed
+     - the model gives a loaded Q of 6.7 to 7.0 at 2.5 GHz and 7.3 to 7.7 at 3.125 GHz, and F of 5.8 to 7.6 from .noise. Without the flicker factor the estimate is about -114.7 and -114.2 dBc/Hz at tt. With Leeson's (1 + f_c/df) factor and the pair's own flicker corner (about 400 MHz in the kit's models) it is -89.5 to -90.5 dBc/Hz, so both rows and the stretch row are missed and open in the pending list (model notes)
    * - 7
      - Leeson's formula misses FM noise of the tuning path and bias resistors
      - hides a phase-noise miss
      - bias resistors of 1 Mohm, FM term in the model
-     - model FM term and its test
-     - pending, model not built
+     - the model bench prints each gate node's FM term and their sum; tests/test_model.py checks the FM formula with 100 kohm on 4.4 pF at 0.22 GHz/V (-113.3 dBc/Hz for one node, -107.3 for four)
+     - gate FM -119.0 dBc/Hz at 2.5 GHz and -116.8 dBc/Hz at 3.125 GHz at tt (model); the model states that the tuning source is taken as noiseless and prints the tuning input's sensitivity (about -128 dBc/Hz at 3.125 GHz for 1 nV/rtHz)
    * - 8
      - start-up and mode benches pass an oscillator that never starts
      - hides a dead circuit
@@ -89,7 +89,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - phase-noise row
      - each varactor gate resistor 1 Mohm, bias ladder left on when en is 0, FM noise in the model
      - varactor_gate_noise row (.noise of a gate node), the model's FM term, the startup bench
-     - 9.6 to 9.8 nV/rtHz at 1 MHz with array 2 as built, about -110 dBc/Hz for four nodes by hand (design notes); start-up met at every corner with the ladder always on; the model's FM term is pending
+     - 9.6 to 9.8 nV/rtHz at 1 MHz with array 2 as built; the model's FM term of the four nodes of array 2 is -116.7 to -116.9 dBc/Hz at 3.125 GHz at the three corners (model notes); start-up met at every corner with the ladder always on. The planted fault gate_resistor_100k (100 kohm) is caught by the noise row and moves the model's gate FM term to -105.9 dBc/Hz
    * - third review, 14
      - core 2's loop gain at the bottom of the high band is only 1.2 to 1.4, and the high band does not start at ff_hot with 30% less tail current
      - start-up margin
@@ -100,7 +100,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
      - start-up margin, phase-noise Q
      - every varactor finger's poly contacted at both ends; 120 ohm per finger estimated and added as the tank loss it gives in the loop-gain bench
-     - loop_gain row; the varactor_q bench (AC run of array 2 against vtune at 2.7 GHz with the estimated resistance); the model's tank Q (not built yet)
+     - loop_gain row; the varactor_q bench (AC run of array 2 against vtune at 2.7 GHz with the estimated resistance); the model's tank Q, which carries the same 120 ohm per finger
      - included in the loop-gain figures above. The varactor_q bench gives an array branch Q (Cs in series with the varactor) of 28 to 38 at tt, at least 29.6 at ss_cold and 27.0 at ff_hot; by hand 120 ohm per finger in series with 0.6 pF per group gives 31 at vtune 0.2 V. The review's 12 to 27 is for the varactor alone, without Cs, which this run does not measure
    * - third review, 16
      - the lumped inductor has no capacitance, which takes about 2% off the high band's top edge
@@ -120,3 +120,9 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
      - stress_max_v at the CI corners and at every crossing
      - 1.817 (tt), 1.894 (ss_cold), 1.903 (ff_hot) V on the extracted core, and 1.906 V at ff, 1.89 V and -40 C after vbh was lowered to 1.43 V (crossing notes)
+   * - third review, observations
+     - at ss_cold a varactor group on its C-V step carries 0.35 to 0.4 GHz/V in two gate nodes; a PLL sees about 0.75 of the static Kvco above about 50 kHz; pair 2 enters triode at the troughs of the high band; vtune below about 0.08 V takes the varactor's gate-source voltage past 1.95 V
+     - no failing row
+     - the model adds each gate node's FM term with its own K from the model's C-V; the datasheet gives the dynamic Kvco and the vtune pin's absolute minimum; the model states that it leaves out the pair's triode region
+     - model bench (gate FM terms, kvco_dynamic_ratio), datasheet
+     - gate FM -116.9 dBc/Hz for array 2's four nodes at ss_cold and 3.125 GHz; the dynamic Kvco is 0.76 of the static one at 3.125 GHz at tt (model). The 0.08 V minimum is the review's hand figure and was not simulated

@@ -211,6 +211,16 @@ def noise_deck(setup, band, vt, output, probe, sweep, tag, devices=()):
         f"wrdata {tag}.txt {noise_vectors(devices)}", ".endc", ".end", ""])
 
 
+def vtune_pin_farad(setup, band, vt):
+    """Capacitance into the vtune pin at 1 MHz, less the bench's 2 kohm source."""
+    output = ngspice(setup.folder, f"vtune_pin_{band}", "\n".join([
+        setup.circuit(band, "vtune pin"), "ipin 0 vtune dc 0 ac 1", "", ".control",
+        f"alter vvt dc = {vt:.5f}", "ac lin 1 1e6 1e6", "let y = 1 / v(vtune) - 1 / 2000",
+        "echo PIN_BEGIN", "print imag(y)", ".endc", ".end", ""]))
+    susceptance = next(iter(op_values(output, "PIN_BEGIN").values()))
+    return susceptance / (2 * math.pi * 1e6)
+
+
 def tune_deck(setup):
     # The tune bench's own circuit and control block, with the command's models and cells.
     text = (Path(setup.root) / "benches" / "tune.spice").read_text()
@@ -560,6 +570,16 @@ def main(argv):
         kvco = (tank.solve(vt0 + 0.01, tail_a, headroom)[0]
                 - tank.solve(vt0 - 0.01, tail_a, headroom)[0]) / 0.02
         figure(f"{tag}_kvco_ghz_v", kvco, 1e-9, 4)
+
+        # Above its 1 Mohm corner each gate node follows vtune through its own varactor, so
+        # only about the share k of a vtune step reaches the varactor.
+        slopes = {group: tank.group_slope(group, vt0, f0, amplitude) for group in GROUPS}
+        followed = sum(slopes[group] * tank._at(tank.ratio[group], LOSS_VTUNE, vt0, f0)
+                       for group in GROUPS)
+        ratio = followed / sum(slopes.values())
+        figure(f"{tag}_kvco_dynamic_ratio", ratio, 1.0, 3)
+        figure(f"{tag}_kvco_dynamic_ghz_v", kvco * ratio, 1e-9, 4)
+        figure(f"{tag}_vtune_pin_pf", vtune_pin_farad(setup, band, vt0), 1e12, 2)
 
         rows = []
         for index, offset in enumerate(terms[GATE_NODES[GROUPS[0]][0]][1]):

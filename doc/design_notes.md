@@ -29,6 +29,16 @@ On the schematic with estimated wire loads `signoff sim signoff/vco.toml loop_ga
 
 The band switch's pull was checked once, on the schematic before the layout, against an ideal switch in the same AC run, by replacing the high-band coupling switch with 1 mohm in a copy of the run's netlist. Core 2's resonance at vtune 0.2 V moved from 2.673 to 2.846 GHz at ss_cold (6.5%) and from 2.611 to 2.729 GHz at ff_hot (4.5%), and its loop gain from 2.61 to 3.36 and 2.38 to 2.83. Most of the pull comes from the switch's own capacitance, so it is part of the tank that the tune bench measures, and the band edges and the loop_gain row hold with it.
 
+The same check was repeated on the extracted core at tt, ss_cold and ff_hot, in copies of the loop-gain bench's run folders (`signoff sim signoff/vco.toml loop_gain --corner CORNER --out FOLDER`) with the two high-band coupling switches of the merged extraction replaced by 1 mohm and ngspice rerun in the copy. The pull depends on which resonance is taken.
+
+| Corner | tails off, real switch (GHz) | tails off, ideal (GHz) | pull | tails on, real (GHz) | tails on, ideal (GHz) | pull | loop gain, real | loop gain, ideal |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.9703 | 2.9959 | 0.86% | 2.8153 | 2.9925 | 6.29% | 2.585 | 3.538 |
+| ss_cold | 3.0402 | 3.0662 | 0.86% | 2.8393 | 3.0609 | 7.80% | 2.626 | 3.878 |
+| ff_hot | 2.9122 | 2.9347 | 0.77% | 2.7643 | 2.9351 | 6.18% | 2.396 | 3.285 |
+
+The tails-off resonance is where the imaginary part of the tank impedance crosses zero in the bench's tails-off sweep, and the tails-on one is the loop-gain script's own frequency. The switch's capacitance moves the passive tank by less than 1%, as the review asks. With the pair on, the switch's RC lag in the gate drive moves the small-signal resonance by 6 to 8%, and core 2's loop gain at ff_hot is 2.40 against the review's 2.5. The band edges hold at every corner with this switch (high band at least 3.348 GHz), so the 20 um switch stays and the item stays open.
+
 ## Varactor gate noise
 
 The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gate_noise) runs `.noise` on one gate node of array 2 at vtune 0.9 V. With array 2 as built (26 units, four 15.1 um squares) the 1 Mohm gate resistor gives 9.78 nV/rtHz at 1 MHz at tt, 9.70 at ss_cold and 9.60 at ff_hot (`signoff sim signoff/vco.toml varactor_noise`, schematic cell). The former array of 35 units with larger series capacitors gave 6.5 to 7.0, because more node capacitance filtered the resistor. With about 0.22 GHz/V of tuning per gate node, Kg^2 Sv / (2 fm^2) is about -116 dBc/Hz for one node and -110 dBc/Hz for the four nodes of one array at 1 MHz from 3.125 GHz. That is a hand estimate, not the model's figure, which is not built yet. It clears -108 dBc/Hz by 2 dB and misses the -114 dBc/Hz stretch goal. The row's limit of 10 nV/rtHz is met with little margin.

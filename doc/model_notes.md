@@ -60,7 +60,16 @@ Without the flicker factor the estimate is about -114.7 dBc/Hz at 2.5 GHz and -1
 
 ## The flicker factor
 
-The pair is 64/0.15 um per side, and in the kit's models its 1/f noise equals its thermal noise at about 400 MHz at the bias point (the tail, at L = 0.5 um, at about 30 MHz). In the model's formula that flicker corner multiplies the whole Leeson term by 1 + f_c/Δf, which is about 400 at 1 MHz, so both phase-noise rows miss -108 dBc/Hz by about 18 dB. The factor assumes that every device's 1/f noise reaches the phase in full. In a symmetric cross-coupled pair most of it is converted only through asymmetry and through the varactors' AM-to-PM conversion, so the factor is a bound and not a prediction. We keep it as the rows' figure, because it is the formula the model was specified with, and print the estimate without it beside it (`*_pn_without_flicker_factor_dbc`). By hand, lowering the pair's flicker corner to the 1 MHz that the factor would need takes a pair some 20 times longer, which stops the oscillator at 3 GHz, so no size change was tried. The rows stay open in the pending list.
+The pair is 64/0.15 um per side, and in the kit's models its 1/f noise equals its thermal noise at about 400 MHz at the bias point (the tail, at L = 0.5 um, at about 30 MHz). In the model's formula that flicker corner multiplies the whole Leeson term by 1 + f_c/Δf, which is about 400 at 1 MHz, so both phase-noise rows miss -108 dBc/Hz by about 18 dB. The factor assumes that every device's 1/f noise reaches the phase in full. In a symmetric cross-coupled pair most of it is converted only through asymmetry and through the varactors' AM-to-PM conversion, so the factor is a bound and not a prediction. We keep it as the rows' figure, because it is the formula the model was specified with, and print the estimate without it beside it (`*_pn_without_flicker_factor_dbc`). Three longer pairs were tried as a check of the device alone, each at the same W/L and 1.5 mA (a diode-connected nfet_01v8 with 16 fingers, `.noise` of its drain current at tt):
+
+| Pair L (um) | W (um) | flicker corner (MHz) | 1 + f_c/1 MHz (dB) |
+|---|---|---|---|
+| 0.15 (as built) | 64 | 245 | 23.9 |
+| 0.3 | 128 | 43.8 | 16.5 |
+| 0.5 | 213 | 17.4 | 12.6 |
+| 1.0 | 427 | 3.6 | 6.6 |
+
+Even the 1 um pair would leave the estimate near -107.6 dBc/Hz at 3.125 GHz with today's Q and F, and its gate capacitance alone (about 2.5 pF per device) is three times the whole high-band tank, so the high band could not reach 3.25 GHz. Under this formula the rows are out of reach for a cross-coupled pair in this kit. The rows stay open in the pending list.
 
 ## Agreement with the transistors
 
