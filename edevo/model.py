@@ -150,8 +150,7 @@ def sweep_deck(setup, band, tails):
     p, n = tank_nodes(band)
     grid = f"lin {len(FREQ_GRID)} {FREQ_GRID[0]:.6g} {FREQ_GRID[-1]:.6g}"
     lines = [setup.circuit(band, "tank sweeps"), f"iprobe {n} {p} dc 0 ac 1"]
-    gates = sorted({device.gate for device in tails})
-    lines += [f"rkill{index} {node} 0 1e12" for index, node in enumerate(gates)]
+    lines.append("rkill iref 0 1e12")
     lines += [f"ish_{node} 0 {gate(node)} dc 0" for nodes in GATE_NODES.values() for node in nodes]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
 
@@ -185,9 +184,9 @@ def sweep_deck(setup, band, tails):
             lines += set_shift(group, 0.0)
 
     # TAILS OFF
-    # One ohm on the oscillating core's tail gates stops it, while the other core and the
-    # buffer keep their bias.
-    lines += [f"alter rkill{index} = 1" for index in range(len(gates))]
+    # One ohm on the reference turns every tail and the buffer's sinks off, as in the
+    # loop-gain bench.
+    lines.append("alter rkill = 1")
     for vt in LOSS_VTUNE:
         lines.append(f"alter vvt dc = {vt:.3f}")
         lines += ac(f"off_{band}_{vt:.3f}")

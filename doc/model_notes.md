@@ -7,7 +7,7 @@ The model (`edevo/model.py`) estimates the oscillator's frequency against vtune,
 Tank. Each band's tank is probed with a differential AC current at the bias point, with the whole macro, bench fixture and divider load in place. The AC run is linear, so the oscillation is stopped by construction. The ideal part of the inductor (its L with the series resistance that `vco_ind` writes, Q of 10 at 3 GHz) is subtracted from the tank admittance, and the rest gives the tank capacitance C = Im(Y)/ω, which includes the inductor's own capacitance. The sweep covers vtune from -0.3 to 2.1 V and 1.8 to 4.2 GHz, so that the describing function below can reach past the tuning range.
 
 - Each varactor group's share comes from a second sweep with that group's two gate nodes lifted by about 20 mV (20 nA into each 1 Mohm node). Its slope, integrated over vtune, is the group's capacitance against its own voltage.
-- The tails-off runs ground the oscillating core's tail gates through 1 ohm, so the other core and the buffer keep their bias. They give the passive tank loss and capacitance, and the ratio k of each gate node's swing to the tank's.
+- The tails-off runs short the reference input through 1 ohm, as the loop-gain bench does, which turns every tail and the buffer's current sinks off. They give the passive tank loss and capacitance, and the ratio k of each gate node's swing to the tank's.
 
 Large signal. Three steps take the bias-point tank to the oscillating one.
 
@@ -77,7 +77,7 @@ The model's frequency must lie within 1.5% of the tuning transients at every poi
 
 1. Bias-point capacitance alone gave errors up to -4.3% (tt, high band at 1.6 V), because the pair's capacitance at the bias point is larger than in oscillation.
 2. With the varactors' describing function and the pair's compression, the largest errors are 1.32% at tt, 2.13% at ss_cold (low band at 0.2 V, model low) and 1.91% at ff_hot (high band at 1.0 V, model high). This is the model as built.
-3. The transistors' own tank amplitude in place of the model's (a check, not a model) still left 1.84% at ff_hot in the high band. A quasi-static sweep of the coupling switch's channel voltage moved the high band further from the transistors. So the amplitude estimate is not the main error.
+3. The transistors' own tank amplitude in place of the model's (a check, not a model) still left 1.84% at ff_hot in the high band. A quasi-static sweep of the coupling switch's channel voltage moved the high band further from the transistors. So the amplitude estimate is not the main error. Turning off only the oscillating pair (its source node pulled to vdd), so that the other core and the buffer keep their bias in the tails-off runs, gave up to 2.54% at ff_hot, and the model keeps the loop-gain bench's definition.
 
 In the high band core 2's gates are driven through Cx, the coupling switch and Cy. The tuning transients show the switch's nodes swinging from 0.02 to 1.29 V (Cx side) and 0.02 to 0.95 V (Cy side) at tt, so the switch turns off near the top of each cycle and clips the gate drive. A model built from the bias point cannot see that, and the row stays open in the pending list with its figures.
 
