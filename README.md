@@ -42,36 +42,42 @@ Every transistor figure below comes from one `signoff run signoff/vco.toml` at t
 | loop_gain (project row) | at least 2 | 2.46 | 2.63 | 2.24 | loop_gain | met |
 | varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | varactor_noise | met, see below |
 | divider_headroom (project row) | at least 0 V | 0.239 | 0.045 | 0.373 | buffer | met |
-| phase_noise_2g5, phase_noise_3g125 | at most -108 dBc/Hz | | | | model | pending, no model yet |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | | | | model | not measured |
-| model_agreement | at most 1.5% | | | | model | pending, no model yet |
-| logic_bench, logic_reset, logic_routing, logic_slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | logic, flow | pending, not built |
+| phase_noise_2g5 | at most -108 dBc/Hz | -90.15 | -89.46 | -90.24 | model | missed, see below |
+| phase_noise_3g125 | at most -108 dBc/Hz | -90.50 | -89.86 | -90.38 | model | missed, see below |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -90.50 | -89.86 | -90.38 | model | missed |
+| model_agreement | at most 1.5% | 1.318 | 2.127 | 1.908 | model | met at tt only, see below |
+| logic_bench | 0 failures | 0 | | | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | logic | met |
+| logic_routing | 0 violations | 0 | | | flow | met |
+| logic_slack | at least 0 ns | 0.2975 | | | flow | met |
+
+The phase-noise and agreement figures are model estimates, made by the model bench from small-signal runs of the extracted core at each corner (model notes). Leeson's flicker factor, taken with the pair's own flicker corner of about 400 MHz in the kit's models, adds 26 to 27 dB at 1 MHz. Without it the estimate is -114.7 dBc/Hz at 2.5 GHz and -114.2 dBc/Hz at 3.125 GHz at tt (the white Leeson term and every varactor gate node's and the tail's FM terms), which the bench prints beside each row's figure. The model's frequency lies within 1.32% of the tuning transients at tt, but reads up to 2.13% low at ss_cold (low band at 0.2 V) and 1.91% high at ff_hot (high band), because core 2's coupling switch clips its gate drive in the high band, which a bias-point model cannot see. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
 
 The varactor_gate_noise figures come from `signoff sim signoff/vco.toml varactor_noise` at each corner after that run, because the run's bench still held the array's former size (it read 1.9 to 2.0 nV/rtHz). With array 2 as built (26 units, four 15.1 um squares, vbh 1.43 V) the row holds with little margin, because the smaller array puts less capacitance on each gate node to filter its 1 Mohm resistor.
 
 The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 64848 um2 (about 250 by 260 um) against the plan's 250 by 200 um, with 4.6 pF of extracted wiring capacitance.
 
-Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold), 1.305 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 14.0, 15.1 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.46 and 2.59 at tt, 2.74 and 2.63 at ss_cold, 2.24 and 2.40 at ff_hot. The planted fault `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) is planted in a copy of the project by `signoff run`, and function_typical fails there as it must.
+Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold), 1.305 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 14.0, 15.1 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.46 and 2.59 at tt, 2.74 and 2.63 at ss_cold, 2.24 and 2.40 at ff_hot. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails varactor_gate_noise and moves the model's gate FM term, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
 
 The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
 
 Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. One whole `signoff run signoff/vco.toml` took 9 minutes for the benches and 5.3 minutes for the planted fault on 8 cores, and the whole of `.ci/run` in a clean clone with an empty HOME took 847 s on 8 cores (it prints its wall time at its end). The 2-core time was not measured. From the CPU time of an earlier whole run (about 43 CPU minutes for the benches, before the fault's 5 minutes) it is estimated at 25 to 30 minutes.
 
-Not run yet: the model and its phase-noise estimates, the logic's own bench, reset test and flow, the varactor_q and buffer benches at the crossings, and mismatch at any corner but tt.
+Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, mismatch at any corner but tt, and CI on a 2-core machine. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point.
 
 ## Use
 
-`make` builds the netlists (xschem cells, the control logic through Yosys, the drawn core in Magic and its merged extraction) and runs the main benches at typical with `signoff sim`, printing their figures. `make crossings` runs the tune, startup and loop-gain benches at the six corner crossings and `make kvco-fine` a 50 mV vtune sweep at tt and ss_cold; both write the crossing notes, and CI runs neither. `make layout-png` draws `doc/vco_core_layout.png`. `make test` runs the pytest tests and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
+`make` builds the netlists (xschem cells, the control logic through Yosys, the drawn core in Magic and its merged extraction) and runs the main benches at typical with `signoff sim`, printing their figures. `make crossings` runs the tune, startup and loop-gain benches at the six corner crossings and `make kvco-fine` a 50 mV vtune sweep at tt and ss_cold; both write the crossing notes, and CI runs neither. `make layout-png` draws `doc/vco_core_layout.png`, and `make plots` draws the datasheet's plots into `doc/plots/` from the last `signoff run signoff/vco.toml`. `make test` runs the pytest tests and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
-The project needs the `signoff` sign-off command, which judges every row against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are open. Tools used besides it: ngspice, xschem, Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest.
+The project needs the `signoff` sign-off command, which judges every row against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are open. Tools used besides it: ngspice, xschem, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow scripts (`$FLOW_HOME`), Python 3 with numpy, scipy, matplotlib and pytest.
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | one schematic and symbol per cell |
 | `layout/` | the Magic script of the drawn core |
 | `crossings/` | the configuration of the corner crossings, which CI does not run |
-| `rtl/`, `synth/` | the control logic and its Yosys script |
-| `benches/` | ngspice testbenches and the bench surroundings (tuning source, reference, drivers, divider load) |
-| `edevo/` | the zero-crossing measurement and the benches' post scripts |
+| `rtl/`, `synth/`, `flow/` | the control logic, its Yosys script and its OpenROAD flow configuration |
+| `benches/` | ngspice testbenches, the bench surroundings (tuning source, reference, drivers, divider load) and the logic's Icarus testbenches |
+| `edevo/` | the zero-crossing measurement, the benches' post scripts, the model and the logic and flow commands |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | design notes, block notes and the design review table |
+| `doc/` | the datasheet, design notes, block notes, model notes, the design review table and the plots |
