@@ -24,7 +24,8 @@ class Subcircuit(NamedTuple):
 
 # READING
 
-def _logical_lines(text):
+def logical_lines(text):
+    """SPICE lines with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -51,7 +52,7 @@ def _read(path, seen):
     if not path.is_file():
         raise MeasureError(f"{path}: netlist file not found")
     lines = []
-    for line in _logical_lines(path.read_text(errors="replace")):
+    for line in logical_lines(path.read_text(errors="replace")):
         fields = line.split()
         if fields[0].lower() == ".include" and len(fields) > 1:
             target = Path(fields[1].strip("\"'"))

@@ -24,7 +24,7 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # The schematic that LVS compares: vco_core with its cells' parameters evaluated
-build/layout/vco_core_flat.spice: scripts/flatten_core.py $(XSCHEM_NETLISTS)
+build/layout/vco_core_flat.spice: scripts/flatten_core.py edevo/netlist.py $(XSCHEM_NETLISTS)
 	@mkdir -p build/layout
 	python3 scripts/flatten_core.py vco_core --netlists build/xschem -o $@
 

@@ -7,6 +7,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from edevo.netlist import logical_lines  # noqa: E402
+from edevo.wave import MeasureError  # noqa: E402
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FUNCTIONS = {"int": int, "abs": abs, "min": min, "max": max, "sqrt": math.sqrt}
 
@@ -17,21 +22,6 @@ PRIMARY = ("l", "w", "nf", "mult", "m", "mf")
 
 class NetlistError(Exception):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation with nothing to continue: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def tokens(line):
@@ -165,7 +155,7 @@ def main():
         scope = {key: evaluate(value, {}) for key, value in top["defaults"]}
         body = []
         flatten(cells, args.cell, {port: port for port in top["ports"]}, scope, "", body)
-    except NetlistError as error:
+    except (NetlistError, MeasureError) as error:
         sys.exit(f"flatten_core: {error}")
 
     lines = [f"* {args.cell}, flattened by scripts/flatten_core.py from {args.netlists}; generated, do not edit",
