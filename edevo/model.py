@@ -332,14 +332,15 @@ class Tank:
         self.capacitance = np.empty((len(SWEEP_VTUNE), len(FREQ_GRID)))
         self.conductance = np.empty_like(self.capacitance)
         self.slope = {group: np.empty_like(self.capacitance) for group in GROUPS}
+        def tank(tag):
+            impedance, ratios = read_ac(folder, tag)
+            return np.imag(1 / impedance - inductor) / omega, np.real(1 / impedance), ratios
+
         for i, vt in enumerate(SWEEP_VTUNE):
-            impedance, _ = read_ac(folder, f"on_{band}_{vt:.3f}")
-            self.capacitance[i] = np.imag(1 / impedance - inductor) / omega
-            self.conductance[i] = np.real(1 / impedance)
+            self.capacitance[i], self.conductance[i], _ = tank(f"on_{band}_{vt:.3f}")
             for group in GROUPS:
-                shifted, _ = read_ac(folder, f"shift_{band}_{group}_{vt:.3f}")
-                c_shift = np.imag(1 / shifted - inductor) / omega
-                self.slope[group][i] = (c_shift - self.capacitance[i]) / self.shift_v[group]
+                shifted = tank(f"shift_{band}_{group}_{vt:.3f}")[0]
+                self.slope[group][i] = (shifted - self.capacitance[i]) / self.shift_v[group]
 
         # Capacitance of each group against vtune, up to a constant, which the average removes
         self.profile = {group: -integrate.cumulative_trapezoid(self.slope[group], SWEEP_VTUNE,
@@ -351,9 +352,7 @@ class Tank:
         self.conductance_off = np.empty_like(self.capacitance_off)
         self.ratio = {group: np.empty_like(self.capacitance_off) for group in GROUPS}
         for i, vt in enumerate(LOSS_VTUNE):
-            impedance, ratios = read_ac(folder, f"off_{band}_{vt:.3f}")
-            self.capacitance_off[i] = np.imag(1 / impedance - inductor) / omega
-            self.conductance_off[i] = np.real(1 / impedance)
+            self.capacitance_off[i], self.conductance_off[i], ratios = tank(f"off_{band}_{vt:.3f}")
             for group in GROUPS:
                 self.ratio[group][i] = ratios[group]
 
@@ -466,6 +465,104 @@ def device_power(wave, devices, suffix=""):
     return total
 
 
+def carrier_noise(setup, tank, band, curve, tails, pairs, tail_a, headroom, temp_k):
+    """Phase-noise terms at the band's carrier; prints them and returns them against offset."""
+    folder = setup.folder
+    source = f"xdut.xcore.s{band + 1}"
+
+    # CARRIER
+    tag, carrier = CARRIERS[band]
+    freqs = np.array([item[1] for item in curve])
+    if not freqs.min() <= carrier <= freqs.max():
+        raise MeasureError(f"{carrier / 1e9} GHz is outside the model's {BANDS[band]} band "
+                           f"({freqs.min() / 1e9:.3f} to {freqs.max() / 1e9:.3f} GHz)")
+    vt0 = float(np.interp(carrier, freqs, CURVE_VTUNE))
+    f0, amplitude, resistance, capacitance = tank.solve(vt0, tail_a, headroom)
+    q_loaded = 2 * math.pi * f0 * capacitance * resistance
+    signal_w = amplitude ** 2 / 2 / resistance
+    figure(f"{tag}_vtune_v", vt0, 1.0, 4)
+    figure(f"{tag}_q", q_loaded, 1.0, 3)
+    figure(f"{tag}_amp_mvpd", amplitude, 1e3, 1)
+
+    # Noise factor and flicker corner at the carrier
+    p, n = tank_nodes(band)
+    ngspice(folder, f"noise_f0_{band}", noise_deck(
+        setup, band, vt0, f"v({p},{n})", f"iprobe {n} {p} dc 0 ac 1",
+        f"lin 1 {f0:.8g} {f0:.8g}", f"noise_f0_{band}", tails + pairs))
+    wave = read_noise(folder, f"noise_f0_{band}")
+    active = device_power(wave, tails + pairs)
+    everything = wave["onoise_spectrum"] ** 2
+    active_a2 = float((wave["inoise_spectrum"] ** 2 * active / everything)[0])
+    noise_factor = 1 + active_a2 / (4 * BOLTZMANN * temp_k / resistance)
+    flicker = device_power(wave, tails + pairs, ".1overf")
+    thermal = device_power(wave, tails + pairs, ".id")
+    corner_hz = float((f0 * flicker / thermal)[0])
+    figure(f"{tag}_noise_factor", noise_factor, 1.0, 3)
+    figure(f"{tag}_flicker_corner_khz", corner_hz, 1e-3, 2)
+
+    # Gate nodes and tail current at the offsets
+    offsets_sweep = "dec 5 10k 100meg"
+    terms = {}
+    for group in GROUPS:
+        share = -f0 / (2 * capacitance) * tank.group_slope(group, vt0, f0, amplitude) / 2
+        for node in GATE_NODES[group]:
+            ngspice(folder, f"noise_{band}_{node}", noise_deck(
+                setup, band, vt0, f"v({gate(node)})", f"iprobe {n} {p} dc 0 ac 1",
+                offsets_sweep, f"noise_{band}_{node}"))
+            wave = read_noise(folder, f"noise_{band}_{node}")
+            terms[node] = (share, wave["frequency"], wave["onoise_spectrum"] ** 2)
+    ngspice(folder, f"noise_{band}_tail", noise_deck(
+        setup, band, vt0, f"v({source})", f"itprobe 0 {source} dc 0 ac 1", offsets_sweep,
+        f"noise_{band}_tail", tails))
+    wave = read_noise(folder, f"noise_{band}_tail")
+    tail_a2 = wave["inoise_spectrum"] ** 2 * device_power(wave, tails) / wave["onoise_spectrum"] ** 2
+    step = 0.02 * tail_a
+    up = tank.solve(vt0, tail_a + step, headroom)[0]
+    down = tank.solve(vt0, tail_a - step, headroom)[0]
+    tail_gain = (up - down) / (2 * step)
+    figure(f"{tag}_df_dtail_mhz_ma", tail_gain, 1e-9, 4)
+    kvco = (tank.solve(vt0 + 0.01, tail_a, headroom)[0]
+            - tank.solve(vt0 - 0.01, tail_a, headroom)[0]) / 0.02
+    figure(f"{tag}_kvco_ghz_v", kvco, 1e-9, 4)
+
+    # Above its 1 Mohm corner each gate node follows vtune through its own varactor, so
+    # only about the share k of a vtune step reaches the varactor.
+    slopes = {group: tank.group_slope(group, vt0, f0, amplitude) for group in GROUPS}
+    followed = sum(slopes[group] * tank._at(tank.ratio[group], LOSS_VTUNE, vt0, f0)
+                   for group in GROUPS)
+    ratio = followed / sum(slopes.values())
+    figure(f"{tag}_kvco_dynamic_ratio", ratio, 1.0, 3)
+    figure(f"{tag}_kvco_dynamic_ghz_v", kvco * ratio, 1e-9, 4)
+    figure(f"{tag}_vtune_pin_pf", vtune_pin_farad(setup, band, vt0), 1e12, 2)
+
+    rows = []
+    for index, offset in enumerate(terms[GATE_NODES[GROUPS[0]][0]][1]):
+        offset = float(offset)
+        leeson = leeson_dbc(f0, offset, q_loaded, noise_factor, signal_w, temp_k, corner_hz)
+        gates = {node: fm_dbc(share, float(noise[index]), offset)
+                 for node, (share, _, noise) in terms.items() if share != 0}
+        tail_term = fm_dbc(tail_gain, float(tail_a2[index]), offset) if tail_gain else None
+        levels = [leeson, *gates.values()] + ([tail_term] if tail_term is not None else [])
+        rows.append((offset, leeson, gates, tail_term, power_sum_dbc(levels)))
+    at = min(rows, key=lambda row: abs(math.log(row[0] / OFFSET_HZ)))
+    if abs(at[0] / OFFSET_HZ - 1) > 1e-3:
+        raise MeasureError("the noise sweep has no point at 1 MHz")
+    white = leeson_dbc(f0, OFFSET_HZ, q_loaded, noise_factor, signal_w, temp_k)
+    figure(f"{tag}_leeson_white_dbc", white, 1.0, 2)
+    figure(f"{tag}_leeson_dbc", at[1], 1.0, 2)
+    for node, level in at[2].items():
+        figure(f"{tag}_fm_{node}_dbc", level, 1.0, 2)
+    if at[2]:
+        figure(f"{tag}_fm_gates_dbc", power_sum_dbc(list(at[2].values())), 1.0, 2)
+    figure(f"{tag}_fm_tail_dbc", at[3], 1.0, 2)
+    figure(f"{tag}_tuning_dbc_per_nv", fm_dbc(kvco, 1e-18, OFFSET_HZ), 1.0, 2)
+    figure(f"{tag}_pn_without_flicker_factor_dbc",
+           power_sum_dbc([white, *at[2].values()] + ([at[3]] if at[3] is not None else [])),
+           1.0, 2)
+    figure(f"pn_{tag}_dbc", at[4], 1.0, 2)
+    return rows
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", argv[0] if argv else ""))
     if not folder.is_dir():
@@ -515,97 +612,8 @@ def main(argv):
             figure(f"{name}_amp_mvpd", row[3], 1e3, 1)
             figure(f"{name}_rp_ohm", row[4], 1.0, 1)
 
-        # CARRIER
-        tag, carrier = CARRIERS[band]
-        freqs = np.array([item[1] for item in curve])
-        if not freqs.min() <= carrier <= freqs.max():
-            raise MeasureError(f"{carrier / 1e9} GHz is outside the model's {BANDS[band]} band "
-                               f"({freqs.min() / 1e9:.3f} to {freqs.max() / 1e9:.3f} GHz)")
-        vt0 = float(np.interp(carrier, freqs, CURVE_VTUNE))
-        f0, amplitude, resistance, capacitance = tank.solve(vt0, tail_a, headroom)
-        q_loaded = 2 * math.pi * f0 * capacitance * resistance
-        signal_w = amplitude ** 2 / 2 / resistance
-        figure(f"{tag}_vtune_v", vt0, 1.0, 4)
-        figure(f"{tag}_q", q_loaded, 1.0, 3)
-        figure(f"{tag}_amp_mvpd", amplitude, 1e3, 1)
-
-        # Noise factor and flicker corner at the carrier
-        p, n = tank_nodes(band)
-        ngspice(folder, f"noise_f0_{band}", noise_deck(
-            setup, band, vt0, f"v({p},{n})", f"iprobe {n} {p} dc 0 ac 1",
-            f"lin 1 {f0:.8g} {f0:.8g}", f"noise_f0_{band}", tails + pairs))
-        wave = read_noise(folder, f"noise_f0_{band}")
-        active = device_power(wave, tails + pairs)
-        everything = wave["onoise_spectrum"] ** 2
-        active_a2 = float((wave["inoise_spectrum"] ** 2 * active / everything)[0])
-        noise_factor = 1 + active_a2 / (4 * BOLTZMANN * temp_k / resistance)
-        flicker = device_power(wave, tails + pairs, ".1overf")
-        thermal = device_power(wave, tails + pairs, ".id")
-        corner_hz = float((f0 * flicker / thermal)[0])
-        figure(f"{tag}_noise_factor", noise_factor, 1.0, 3)
-        figure(f"{tag}_flicker_corner_khz", corner_hz, 1e-3, 2)
-
-        # Gate nodes and tail current at the offsets
-        offsets_sweep = "dec 5 10k 100meg"
-        terms = {}
-        for group in GROUPS:
-            share = -f0 / (2 * capacitance) * tank.group_slope(group, vt0, f0, amplitude) / 2
-            for node in GATE_NODES[group]:
-                ngspice(folder, f"noise_{band}_{node}", noise_deck(
-                    setup, band, vt0, f"v({gate(node)})", f"iprobe {n} {p} dc 0 ac 1",
-                    offsets_sweep, f"noise_{band}_{node}"))
-                wave = read_noise(folder, f"noise_{band}_{node}")
-                terms[node] = (share, wave["frequency"], wave["onoise_spectrum"] ** 2)
-        ngspice(folder, f"noise_{band}_tail", noise_deck(
-            setup, band, vt0, f"v({source})", f"itprobe 0 {source} dc 0 ac 1", offsets_sweep,
-            f"noise_{band}_tail", tails))
-        wave = read_noise(folder, f"noise_{band}_tail")
-        tail_a2 = wave["inoise_spectrum"] ** 2 * device_power(wave, tails) / wave["onoise_spectrum"] ** 2
-        step = 0.02 * tail_a
-        up = tank.solve(vt0, tail_a + step, headroom)[0]
-        down = tank.solve(vt0, tail_a - step, headroom)[0]
-        tail_gain = (up - down) / (2 * step)
-        figure(f"{tag}_df_dtail_mhz_ma", tail_gain, 1e-9, 4)
-        kvco = (tank.solve(vt0 + 0.01, tail_a, headroom)[0]
-                - tank.solve(vt0 - 0.01, tail_a, headroom)[0]) / 0.02
-        figure(f"{tag}_kvco_ghz_v", kvco, 1e-9, 4)
-
-        # Above its 1 Mohm corner each gate node follows vtune through its own varactor, so
-        # only about the share k of a vtune step reaches the varactor.
-        slopes = {group: tank.group_slope(group, vt0, f0, amplitude) for group in GROUPS}
-        followed = sum(slopes[group] * tank._at(tank.ratio[group], LOSS_VTUNE, vt0, f0)
-                       for group in GROUPS)
-        ratio = followed / sum(slopes.values())
-        figure(f"{tag}_kvco_dynamic_ratio", ratio, 1.0, 3)
-        figure(f"{tag}_kvco_dynamic_ghz_v", kvco * ratio, 1e-9, 4)
-        figure(f"{tag}_vtune_pin_pf", vtune_pin_farad(setup, band, vt0), 1e12, 2)
-
-        rows = []
-        for index, offset in enumerate(terms[GATE_NODES[GROUPS[0]][0]][1]):
-            offset = float(offset)
-            leeson = leeson_dbc(f0, offset, q_loaded, noise_factor, signal_w, temp_k, corner_hz)
-            gates = {node: fm_dbc(share, float(noise[index]), offset)
-                     for node, (share, _, noise) in terms.items() if share != 0}
-            tail_term = fm_dbc(tail_gain, float(tail_a2[index]), offset) if tail_gain else None
-            levels = [leeson, *gates.values()] + ([tail_term] if tail_term is not None else [])
-            rows.append((offset, leeson, gates, tail_term, power_sum_dbc(levels)))
-        noise_rows[band] = rows
-        at = min(rows, key=lambda row: abs(math.log(row[0] / OFFSET_HZ)))
-        if abs(at[0] / OFFSET_HZ - 1) > 1e-3:
-            raise MeasureError("the noise sweep has no point at 1 MHz")
-        white = leeson_dbc(f0, OFFSET_HZ, q_loaded, noise_factor, signal_w, temp_k)
-        figure(f"{tag}_leeson_white_dbc", white, 1.0, 2)
-        figure(f"{tag}_leeson_dbc", at[1], 1.0, 2)
-        for node, level in at[2].items():
-            figure(f"{tag}_fm_{node}_dbc", level, 1.0, 2)
-        if at[2]:
-            figure(f"{tag}_fm_gates_dbc", power_sum_dbc(list(at[2].values())), 1.0, 2)
-        figure(f"{tag}_fm_tail_dbc", at[3], 1.0, 2)
-        figure(f"{tag}_tuning_dbc_per_nv", fm_dbc(kvco, 1e-18, OFFSET_HZ), 1.0, 2)
-        figure(f"{tag}_pn_without_flicker_factor_dbc",
-               power_sum_dbc([white, *at[2].values()] + ([at[3]] if at[3] is not None else [])),
-               1.0, 2)
-        figure(f"pn_{tag}_dbc", at[4], 1.0, 2)
+        noise_rows[band] = carrier_noise(setup, tank, band, curve, tails, pairs, tail_a,
+                                         headroom, temp_k)
 
     # AGREEMENT WITH THE TRANSISTORS
     ngspice(folder, "tune", tune_deck(setup))
