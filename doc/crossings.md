@@ -72,8 +72,7 @@ The post scripts printed these lines besides their figures:
 
 - The mode bench (settling after en and band changes) and the mismatch bench (eight samples at tt), which CI runs at its own corners only.
 - The varactor gate noise and buffer benches.
-- Phase noise and model agreement, because there is no model yet.
-- Any drawn or extracted layout, because none is drawn.
+- The model (phase noise and model agreement), which CI runs at its own corners only.
 
 ## Fine tuning sweep
 
