@@ -24,7 +24,7 @@ Edevo is a dual-band LC VCO hard macro for the clock synthesizer of a multi-rate
 
 ## Results
 
-Every transistor figure below comes from one `signoff run signoff/vco.toml` at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V.
+Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit 18c9f9e, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every transistor figure below comes from one `signoff run signoff/vco.toml` at t
 | phase_noise_2g5 | at most -108 dBc/Hz | -90.15 | -89.46 | -90.24 | model | missed, see below |
 | phase_noise_3g125 | at most -108 dBc/Hz | -90.50 | -89.86 | -90.38 | model | missed, see below |
 | phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -90.50 | -89.86 | -90.38 | model | missed |
-| model_agreement | at most 1.5% | 1.318 | 2.127 | 1.908 | model | met at tt only, see below |
+| model_agreement | at most 1.5% | 1.317 | 2.127 | 1.906 | model | met at tt only, see below |
 | logic_bench | 0 failures | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | logic_routing | 0 violations | 0 | | | flow | met |
@@ -53,7 +53,7 @@ Every transistor figure below comes from one `signoff run signoff/vco.toml` at t
 
 The phase-noise and agreement figures are model estimates, made by the model bench from small-signal runs of the extracted core at each corner (model notes). Leeson's flicker factor, taken with the pair's own flicker corner of about 400 MHz in the kit's models, adds 26 to 27 dB at 1 MHz. Without it the estimate is -114.7 dBc/Hz at 2.5 GHz and -114.2 dBc/Hz at 3.125 GHz at tt (the white Leeson term and every varactor gate node's and the tail's FM terms), which the bench prints beside each row's figure. The model's frequency lies within 1.32% of the tuning transients at tt, but reads up to 2.13% low at ss_cold (low band at 0.2 V) and 1.91% high at ff_hot (high band), because core 2's coupling switch clips its gate drive in the high band, which a bias-point model cannot see. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
 
-The varactor_gate_noise figures come from `signoff sim signoff/vco.toml varactor_noise` at each corner after that run, because the run's bench still held the array's former size (it read 1.9 to 2.0 nV/rtHz). With array 2 as built (26 units, four 15.1 um squares, vbh 1.43 V) the row holds with little margin, because the smaller array puts less capacitance on each gate node to filter its 1 Mohm resistor.
+With array 2 as built (26 units, four 15.1 um squares, vbh 1.43 V) the row holds with little margin, because the smaller array puts less capacitance on each gate node to filter its 1 Mohm resistor.
 
 The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 64848 um2 (about 250 by 260 um) against the plan's 250 by 200 um, with 4.6 pF of extracted wiring capacitance.
 
@@ -61,11 +61,13 @@ Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold
 
 The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
 
-Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. One whole `signoff run signoff/vco.toml` took 9 minutes for the benches and 5.3 minutes for the planted fault on 8 cores, and the whole of `.ci/run` in a clean clone with an empty HOME took 847 s on 8 cores (it prints its wall time at its end). The 2-core time was not measured. From the CPU time of an earlier whole run (about 43 CPU minutes for the benches, before the fault's 5 minutes) it is estimated at 25 to 30 minutes.
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. The model bench takes about 2 minutes a corner, most of it in its own sixteen tuning transients. The whole of `.ci/run` in a clean clone of commit 18c9f9e, with nothing beside it and an empty HOME, took 822 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 435 s on its benches and 314 s on the three planted faults. The 2-core time was not measured. A whole `signoff run signoff/vco.toml` used about 58 CPU minutes here, so on 2 cores it is estimated at 30 to 35 minutes.
 
 Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, mismatch at any corner but tt, and CI on a 2-core machine. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point.
 
 ## Use
+
+The datasheet (`doc/datasheet.md`) gives the pins, modes, tuning port and every figure of the run above for a user of the macro.
 
 `make` builds the netlists (xschem cells, the control logic through Yosys, the drawn core in Magic and its merged extraction) and runs the main benches at typical with `signoff sim`, printing their figures. `make crossings` runs the tune, startup and loop-gain benches at the six corner crossings and `make kvco-fine` a 50 mV vtune sweep at tt and ss_cold; both write the crossing notes, and CI runs neither. `make layout-png` draws `doc/vco_core_layout.png`, and `make plots` draws the datasheet's plots into `doc/plots/` from the last `signoff run signoff/vco.toml`. `make test` runs the pytest tests and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 

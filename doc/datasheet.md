@@ -48,7 +48,7 @@ The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run s
 
 ## Results
 
-Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, unless its source says otherwise.
+Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit 18c9f9e, unless its source says otherwise.
 
 | Corner | Process | vdd | Temperature | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -61,7 +61,6 @@ The source column names what each figure was simulated on.
 - extracted: `signoff run signoff/vco.toml`, extracted core. The core is simulated from its extracted layout (Magic, capacitance only, fingers merged back into multi-finger devices) with the inductors, buffer, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them, while the run's cell list reads "vco_core, extracted by the project".
 - schematic: the same run, in a bench that holds schematic cells only (varactor_noise on the varactor cell, buffer on the buffer and bias cells with the divider).
 - model: model estimate, same run. The model works from small-signal runs of the extracted core (model notes).
-- model, separate run: `signoff sim signoff/vco.toml model --corner CORNER` at tt, ss_cold and ff_hot, run after the full run on the same netlists. It gives the dynamic Kvco, its ratio to the static Kvco and the vtune pin capacitance, which the model bench gained after the full run had started.
 - RTL and routed logic: the same run's logic and flow commands, which run the Icarus testbenches on the RTL and the OpenROAD flow on the control logic.
 
 Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps.
@@ -83,7 +82,7 @@ Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps.
 | phase_noise_2g5 | at most -108 dBc/Hz | -90.15 | -89.46 | -90.24 | model | unmet |
 | phase_noise_3g125 | at most -108 dBc/Hz | -90.50 | -89.86 | -90.38 | model | unmet |
 | phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -90.50 | -89.86 | -90.38 | model | unmet |
-| model_agreement | at most 1.5% | 1.318 | 2.127 | 1.908 | model against extracted | met at tt, unmet at ss_cold and ff_hot |
+| model_agreement | at most 1.5% | 1.317 | 2.127 | 1.906 | model against extracted | met at tt, unmet at ss_cold and ff_hot |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | logic_routing | 0 violations | 0 | | | routed logic | met |
@@ -148,15 +147,15 @@ Each varactor's gate is AC-coupled to its tank and biased from the ladder throug
 |---|---|---|---|---|
 | 2.5 GHz, low band: vtune (V) | 0.587 | 0.459 | 0.712 | model |
 | static Kvco (GHz/V) | 0.908 | 0.925 | 0.854 | model |
-| dynamic to static Kvco ratio | 0.791 | 0.777 | 0.805 | model, separate run |
-| dynamic Kvco (GHz/V) | 0.718 | 0.719 | 0.688 | model, separate run |
-| vtune pin capacitance at 1 MHz (pF) | 26.88 | 24.83 | 29.02 | model, separate run |
+| dynamic to static Kvco ratio | 0.791 | 0.777 | 0.805 | model |
+| dynamic Kvco (GHz/V) | 0.718 | 0.719 | 0.688 | model |
+| vtune pin capacitance at 1 MHz (pF) | 26.88 | 24.83 | 29.02 | model |
 | phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -123.85 | -123.68 | -124.38 | model |
 | 3.125 GHz, high band: vtune (V) | 0.581 | 0.417 | 0.776 | model |
 | static Kvco (GHz/V) | 0.588 | 0.533 | 0.547 | model |
-| dynamic to static Kvco ratio | 0.756 | 0.710 | 0.789 | model, separate run |
-| dynamic Kvco (GHz/V) | 0.445 | 0.378 | 0.431 | model, separate run |
-| vtune pin capacitance at 1 MHz (pF) | 26.93 | 25.20 | 28.57 | model, separate run |
+| dynamic to static Kvco ratio | 0.756 | 0.710 | 0.789 | model |
+| dynamic Kvco (GHz/V) | 0.445 | 0.378 | 0.431 | model |
+| vtune pin capacitance at 1 MHz (pF) | 26.93 | 25.20 | 28.57 | model |
 | phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -127.62 | -128.48 | -128.25 | model |
 
 The pin capacitance is the 20 pF of decoupling inside the core plus the varactor arrays, with the bench's 2 kohm tuning source taken out. With that 2 kohm it makes a pole near 3 MHz (by hand), which the loop filter must allow for. The varactors also pump the tuning line at twice the tank frequency, and behind the bench's 2 kohm the vtune pin carries up to 15.1 mVpp of ripple (ss_cold, extracted). The spur this gives was not computed.
@@ -175,7 +174,7 @@ ngspice has no periodic noise analysis, so phase noise is a model estimate at 1 
 | Leeson white term | -116.76 | -117.14 | -116.53 |
 | Leeson with the flicker factor | -90.15 | -89.46 | -90.25 |
 | gate FM, eight nodes | -119.00 | -119.09 | -118.99 |
-| tail FM | -185.6 | -145.1 | -141.0 |
+| tail FM | -186.0 | -145.1 | -141.0 |
 | estimate without the flicker factor | -114.72 | -114.99 | -114.57 |
 | pn_2g5_dbc, the row's figure | -90.15 | -89.46 | -90.24 |
 | 3.125 GHz: loaded Q | 7.63 | 7.30 | 7.74 |
@@ -184,7 +183,7 @@ ngspice has no periodic noise analysis, so phase noise is a model estimate at 1 
 | Leeson white term | -117.80 | -118.10 | -117.47 |
 | Leeson with the flicker factor | -90.51 | -89.87 | -90.39 |
 | gate FM, eight nodes | -116.76 | -116.88 | -116.74 |
-| tail FM | -132.66 | -123.71 | -128.97 |
+| tail FM | -132.68 | -123.71 | -128.97 |
 | estimate without the flicker factor | -114.18 | -113.95 | -113.94 |
 | pn_3g125_dbc, the row's figure | -90.50 | -89.86 | -90.38 |
 

@@ -34,7 +34,7 @@ The model leaves out the pair's triode region at the troughs, which `.noise` at 
 
 ## Results
 
-These figures come from `signoff sim signoff/vco.toml model --corner CORNER`, with the core from its extraction.
+These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit 18c9f9e, with the core from its extraction.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -44,7 +44,7 @@ These figures come from `signoff sim signoff/vco.toml model --corner CORNER`, wi
 | pair and tail flicker corner at 2.5 GHz (MHz) | 456 | 585 | 424 |
 | Leeson without the flicker factor, 2.5 GHz (dBc/Hz) | -116.8 | -117.1 | -116.5 |
 | gate FM, eight nodes, 2.5 GHz (dBc/Hz) | -119.0 | -119.1 | -119.0 |
-| tail FM, 2.5 GHz (dBc/Hz) | -185.6 | -145.1 | -141.0 |
+| tail FM, 2.5 GHz (dBc/Hz) | -186.0 | -145.1 | -141.0 |
 | pn_2g5_dbc, with the flicker factor (dBc/Hz) | -90.2 | -89.5 | -90.2 |
 | vtune at 3.125 GHz (V) | 0.581 | 0.417 | 0.776 |
 | loaded Q at 3.125 GHz | 7.63 | 7.30 | 7.74 |
@@ -54,7 +54,7 @@ These figures come from `signoff sim signoff/vco.toml model --corner CORNER`, wi
 | tail FM, 3.125 GHz (dBc/Hz) | -132.7 | -123.7 | -129.0 |
 | pn_3g125_dbc, with the flicker factor (dBc/Hz) | -90.5 | -89.9 | -90.4 |
 | 1 nV/rtHz on vtune at 3.125 GHz (dBc/Hz) | -127.6 | -128.5 | -128.3 |
-| freq_error_pct | 1.32 | 2.13 | 1.91 |
+| freq_error_pct | 1.317 | 2.127 | 1.906 |
 
 Without the flicker factor the estimate is about -114.7 dBc/Hz at 2.5 GHz and -114.2 dBc/Hz at 3.125 GHz at tt. Those figures are the white Leeson term and the gate and tail FM terms summed.
 
