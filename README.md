@@ -61,9 +61,9 @@ Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold
 
 The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
 
-Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. The model bench takes about 2 minutes a corner, most of it in its own sixteen tuning transients. The whole of `.ci/run` in a clean clone of commit 18c9f9e, with nothing beside it and an empty HOME, took 822 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 435 s on its benches and 314 s on the three planted faults. The 2-core time was not measured. A whole `signoff run signoff/vco.toml` used about 58 CPU minutes here, so on 2 cores it is estimated at 30 to 35 minutes.
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. The model bench takes about 2 minutes a corner, most of it in its own sixteen tuning transients. The whole of `.ci/run` in a clean clone of commit 18c9f9e, with nothing beside it and an empty HOME, took 822 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 435 s on its benches and 314 s on the three planted faults. The same run on two cores (`taskset -c 0,1`, a clean clone of commit 0477dd9, which differs from 18c9f9e only in documents) took 1857 s, just over 30 minutes, of which 1484 s went to the benches and 299 s to the faults. The benches use about 58 CPU minutes in all, most of them in the whole-circuit transients of the tune, match, startup, mode and model benches.
 
-Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, mismatch at any corner but tt, and CI on a 2-core machine. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point.
+Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. CI on two cores was run by restricting it to two cores of this machine, not on a 2-core machine. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point.
 
 ## Use
 

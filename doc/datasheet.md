@@ -220,4 +220,4 @@ In the high band the FM noise of array 2's gate nodes is the largest term once t
 - Frequency pushing by vdd, supply rejection and sensitivity to iref were not run. Supply and temperature move only with the corners.
 - The spur from the vtune ripple and the phase noise added by a real loop filter were not computed.
 - The analog benches use the synthesised netlist of the control logic. The routed logic enters only the flow's routing and slack rows.
-- CI was not run on a 2-core machine.
+- CI was run on two cores of this machine (`taskset -c 0,1`, 1857 s), not on a 2-core machine.
