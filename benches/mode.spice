@@ -36,7 +36,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-tran 2p 650n 0 2p
+* 4 ps steps read the settling times within 1.4% of 2 ps steps (bench notes, start-up and mode steps)
+tran 4p 650n 0 4p
 wrdata mode.txt all
 rusage totalcputime
 .endc

@@ -39,7 +39,8 @@ foreach band 0 1
     alterparam bandsel=$band
     alterparam vt=$vtune
     reset
-    tran 2p 200n 0 2p
+    * 4 ps steps read t90 up to 1.6% short of 2 ps steps (bench notes, start-up and mode steps)
+    tran 4p 200n 0 4p
     wrdata startup_{$band}_{$vtune}.txt all
     destroy all
   end

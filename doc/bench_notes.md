@@ -77,3 +77,20 @@ From the same short tune run at tt:
 | 1.6 | 11.56 | 12.95 |
 
 vtune_ripple_max_mv is 37.44 mV. The 80 ns run gives 37.31 mV, and every point of the two runs agrees within 1.4 mV. The figure depends on the bench's 2 kohm tuning source, which stands in for the loop filter.
+
+## Start-up and mode steps
+
+The start-up and mode benches start from noise and run 200 ns and 650 ns, and at a 2 ps largest step they were the longest runs of CI (about 400 s and 340 s a corner). We ran both at a 4 ps largest step at tt and ss_cold in a scratch configuration (signoff/vco.toml with copies of the two decks at 4 ps, `signoff sim build/work_me/step.toml startup4 --corner CORNER` and `mode4`) and compared them with the 2 ps runs of the CI run of commit 18c9f9e, both on the extracted core.
+
+| Figure | tt, 2 ps | tt, 4 ps | ss_cold, 2 ps | ss_cold, 4 ps |
+|---|---|---|---|---|
+| t90_ns (low band, vtune 0.2 V) | 49.89 | 49.10 | 61.12 | 60.51 |
+| startup_high_0v2_t90_ns | 25.70 | 25.41 | 31.14 | 30.65 |
+| settle_ns (change to the low band) | 38.16 | 38.00 | 44.71 | 44.46 |
+| mode_en_on_settle_ns | 25.14 | 24.88 | 30.70 | 30.29 |
+| startup_low_0v2_f_ghz | 2.2817 | 2.2818 | 2.3585 | 2.3587 |
+| mode_band_high_f_ghz | 3.2635 | 3.2597 | 3.3940 | 3.3884 |
+| ngspice time per simulated ns (s), startup | 0.508 | 0.179 | 0.507 | 0.188 |
+
+At 4 ps the times lie within 1.6% of the 2 ps runs (most read shorter) and the frequencies up to 0.17% lower, and the benches run 2.7 to 2.8 times faster. Their rows have over 130 ns of margin against 200 ns, and the frequencies only place each tone in its band's window, so both benches now run at 4 ps.
+
