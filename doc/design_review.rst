@@ -83,7 +83,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - cosmetic
      - budget reads 60 ns
      - t90_ns at ss_cold
-     - 61.1 ns at ss_cold on the extracted core
+     - 60.5 ns at ss_cold on the extracted core
    * - second review, case 1
      - four 100 kohm varactor bias resistors give about -107 dBc/Hz of FM noise at 3.125 GHz
      - phase-noise row

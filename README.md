@@ -24,7 +24,7 @@ Edevo is a dual-band LC VCO hard macro for the clock synthesizer of a multi-rate
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit 18c9f9e, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V.
+Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit 4f66a2f, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
@@ -35,9 +35,9 @@ Every figure below comes from one `signoff run signoff/vco.toml`, the one that `
 | output_swing | at least 400 mVppd | 838.4 | 826.4 | 829.9 | tune | met |
 | output_swing_mismatch | at least 400 mVppd, 8 samples | 826.8 to 860.6 | | | match | met |
 | supply_current | at most 12 mA | 9.05 | | | tune | met |
-| startup | at most 200 ns | 49.9 | 61.1 | 49.6 | startup | met |
-| function_typical | at most 200 ns | 38.2 | | | mode | met |
-| function | at most 200 ns | 38.2 | 44.7 | 37.9 | mode | met |
+| startup | at most 200 ns | 49.1 | 60.5 | 48.5 | startup | met |
+| function_typical | at most 200 ns | 38.0 | | | mode | met |
+| function | at most 200 ns | 38.0 | 44.5 | 37.8 | mode | met |
 | device_stress (project row) | at most 1.95 V | 1.817 | 1.894 | 1.903 | tune | met |
 | loop_gain (project row) | at least 2 | 2.46 | 2.63 | 2.24 | loop_gain | met |
 | varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | varactor_noise | met, see below |
@@ -61,7 +61,7 @@ Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold
 
 The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
 
-Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. The model bench takes about 2 minutes a corner, most of it in its own sixteen tuning transients. The whole of `.ci/run` in a clean clone of commit 18c9f9e, with nothing beside it and an empty HOME, took 822 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 435 s on its benches and 314 s on the three planted faults. The same run on two cores (`taskset -c 0,1`, a clean clone of commit 0477dd9, which differs from 18c9f9e only in documents) took 1857 s, just over 30 minutes, of which 1484 s went to the benches and 299 s to the faults. The benches use about 58 CPU minutes in all, most of them in the whole-circuit transients of the tune, match, startup, mode and model benches.
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. The model bench takes about 2 minutes a corner, most of it in its own sixteen tuning transients, and the start-up and mode benches run at a 4 ps largest step as well (bench notes). The whole of `.ci/run` in a clean clone of commit 4f66a2f, with nothing beside it and an empty HOME, took 421 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 236 s on its benches and 114 s on the three planted faults. The same CI restricted to two cores of this machine (`taskset -c 0,1`, a clean clone of the same commit) took 881 s, of which 700 s went to the benches and 107 s to the faults.
 
 Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. CI on two cores was run by restricting it to two cores of this machine, not on a 2-core machine. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point.
 

@@ -44,11 +44,11 @@ The control logic decodes en and band into run, lb_on and hb_on and their comple
 | 1 | 0 | 1, 1, 0 | core 1 | Cc closed (tank 1 drives core 2's gates), Csw closed across tank 2, core 2's cross-coupling (Cx, switch, Cy) open | core 1 3.0 mA, core 2 4.5 mA | low band from tank 2, with core 2 as a tuned amplifier |
 | 1 | 1 | 1, 0, 1 | core 2 | core 2's cross-coupling closed, Cc and Csw open | core 1 off, core 2 4.0 mA | high band from tank 2 |
 
-The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run signoff/vco.toml`, extracted core, vtune 0.9 V) the output reaches and keeps 90% of its final swing and stays within 1% of its final frequency 25.1 ns after en rises into the high band, 38.2 ns after a change to the low band and 1.4 ns after the return to the high band at tt. The slowest event at any corner is the change to the low band at ss_cold (44.7 ns). With en low the macro draws 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, most of it in the bias ladder, and the residue at the output is at most 8.5 mVppd.
+The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run signoff/vco.toml`, extracted core, vtune 0.9 V) the output reaches and keeps 90% of its final swing and stays within 1% of its final frequency 24.9 ns after en rises into the high band, 38.0 ns after a change to the low band and 1.4 ns after the return to the high band at tt. The slowest event at any corner is the change to the low band at ss_cold (44.5 ns). With en low the macro draws 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, most of it in the bias ladder, and the residue at the output is at most 8.0 mVppd.
 
 ## Results
 
-Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit 18c9f9e, unless its source says otherwise.
+Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit 4f66a2f, unless its source says otherwise.
 
 | Corner | Process | vdd | Temperature | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -76,9 +76,9 @@ Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps.
 | output_swing | at least 400 mVppd | 838.4 | 826.4 | 829.9 | extracted | met |
 | output_swing_mismatch | at least 400 mVppd, 8 samples at tt | 826.8 to 860.6 | | | extracted | met |
 | supply_current | at most 12 mA, at tt | 9.05 | | | extracted | met |
-| startup | at most 200 ns | 49.9 | 61.1 | 49.6 | extracted | met |
-| function_typical | at most 200 ns, at tt | 38.2 | | | extracted | met |
-| function | at most 200 ns | 38.2 | 44.7 | 37.9 | extracted | met |
+| startup | at most 200 ns | 49.1 | 60.5 | 48.5 | extracted | met |
+| function_typical | at most 200 ns, at tt | 38.0 | | | extracted | met |
+| function | at most 200 ns | 38.0 | 44.5 | 37.8 | extracted | met |
 | phase_noise_2g5 | at most -108 dBc/Hz | -90.15 | -89.46 | -90.24 | model | unmet |
 | phase_noise_3g125 | at most -108 dBc/Hz | -90.50 | -89.86 | -90.38 | model | unmet |
 | phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -90.50 | -89.86 | -90.38 | model | unmet |
@@ -88,7 +88,7 @@ Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps.
 | logic_routing | 0 violations | 0 | | | routed logic | met |
 | logic_slack | at least 0 ns | 0.2975 | | | routed logic | met |
 
-The weakest output is always the low band at vtune 0.2 V, where tank 2 sits furthest above the low-band signal. Start-up is slowest in the low band at vtune 0.2 V (at most 61.1 ns, against 31.1 ns for the high band). The phase-noise rows are discussed below. The model's frequency lies within 1.32% of the tuning transients at tt but reads 2.13% low at ss_cold (low band at 0.2 V) and 1.91% high at ff_hot (high band at 1.0 V). In the high band core 2's coupling switch turns off near the top of each cycle and clips the gate drive, which a model built at the bias point cannot see (model notes). The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
+The weakest output is always the low band at vtune 0.2 V, where tank 2 sits furthest above the low-band signal. Start-up is slowest in the low band at vtune 0.2 V (at most 60.5 ns, against 30.7 ns for the high band). The phase-noise rows are discussed below. The model's frequency lies within 1.32% of the tuning transients at tt but reads 2.13% low at ss_cold (low band at 0.2 V) and 1.91% high at ff_hot (high band at 1.0 V). In the high band core 2's coupling switch turns off near the top of each cycle and clips the gate drive, which a model built at the bias point cannot see (model notes). The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
 
 ### Project rows
 
@@ -109,7 +109,7 @@ The loop gain is the small-signal figure of each core at the bottom of its band,
 | supply current, high band, largest over vtune (mA) | 5.37 | 5.33 | 5.44 | extracted |
 | supply current with en low (uA) | 20.4 | 17.9 | 23.7 | extracted |
 | output common mode, lowest over vtune (V) | 1.150 | 0.986 | 1.305 | extracted |
-| start-up to 90%, low band, high band (ns) | 49.9, 25.7 | 61.1, 31.1 | 49.6, 24.5 | extracted |
+| start-up to 90%, low band, high band (ns) | 49.1, 25.4 | 60.5, 30.7 | 48.5, 24.3 | extracted |
 | loop gain, core 1, core 2 | 2.46, 2.59 | 2.74, 2.63 | 2.24, 2.40 | extracted |
 | vtune ripple at twice the tank frequency, largest (mVpp) | 14.0 | 15.1 | 13.9 | extracted |
 | buffer gain at 2.4 GHz, 3.25 GHz, 0.65 Vppd in | 0.906, 0.873 | 0.920, 0.891 | 0.889, 0.852 | schematic |
@@ -220,4 +220,4 @@ In the high band the FM noise of array 2's gate nodes is the largest term once t
 - Frequency pushing by vdd, supply rejection and sensitivity to iref were not run. Supply and temperature move only with the corners.
 - The spur from the vtune ripple and the phase noise added by a real loop filter were not computed.
 - The analog benches use the synthesised netlist of the control logic. The routed logic enters only the flow's routing and slack rows.
-- CI was run on two cores of this machine (`taskset -c 0,1`, 1857 s), not on a 2-core machine.
+- CI was run on two cores of this machine (`taskset -c 0,1`, 881 s), not on a 2-core machine.

@@ -34,7 +34,7 @@ The model leaves out the pair's triode region at the troughs, which `.noise` at 
 
 ## Results
 
-These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit 18c9f9e, with the core from its extraction.
+These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit 4f66a2f, with the core from its extraction.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
