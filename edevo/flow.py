@@ -17,7 +17,7 @@ STAGE = Path("sky130hd") / "vco_ctrl" / "base"
 CORNERS = ("slow", "fast")
 TIMEOUT_S = 1800
 
-# One corner per session, as sign-off does, on the routed database and its extraction.
+# One corner per OpenROAD run, as sign-off does, on the routed database and its extraction.
 SLACK_TCL = """\
 set corner $::env(SLACK_CORNER)
 foreach lib $::env([string toupper $corner]_LIB_FILES) {

@@ -10,9 +10,9 @@ from scipy import integrate
 
 from edevo import bands
 from edevo.cli import figure, run
-from edevo.measure import kvco_max, swing, tone, worst
+from edevo.measure import FOLLOW_TOLERANCE, kvco_max, swing, tone, worst
 from edevo.netlist import mos_devices, parse
-from edevo.wave import MeasureError, finite_number, read_wave
+from edevo.wave import MeasureError, finite_number, point_file, read_wave
 
 BOLTZMANN = 1.380649e-23
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
@@ -439,17 +439,19 @@ class Tank:
 # TRANSIENTS
 
 def transient_hz(folder, band, vt):
-    for text in (f"{vt:g}", f"{vt:.1f}"):
-        path = folder / f"tune_{band}_{text}.txt"
-        if path.is_file():
-            break
-    else:
-        raise MeasureError(f"{folder}: no transient for band {band} at vtune {vt} V")
-    wave = read_wave(path, required=("time", "outp", "outn"), repeated_scale=True)
+    path = point_file(folder, "tune", band, vt)
+    wave = read_wave(path, required=("time", "outp", "outn", "xdut.t1p", "xdut.t1n"),
+                     repeated_scale=True)
     t = wave["time"]
     if swing(t, wave["outp"], wave["outn"], t[0], window_hz=bands.window(band, vt)) is None:
         raise MeasureError(f"{path.name}: no steady output tone")
-    return tone(t, wave["outp"], wave["outn"], t[0]).freq_hz
+    output = tone(t, wave["outp"], wave["outn"], t[0]).freq_hz
+    if band == 0:
+        tank1 = tone(t, wave["xdut.t1p"], wave["xdut.t1n"], t[0]).freq_hz
+        if abs(output / tank1 - 1) > FOLLOW_TOLERANCE:
+            raise MeasureError(f"{path.name}: output at {output / 1e9:.4f} GHz does not follow "
+                               f"tank 1 at {tank1 / 1e9:.4f} GHz")
+    return output
 
 
 # PHASE NOISE

@@ -79,7 +79,7 @@ The model's frequency must lie within 1.5% of the tuning transients at every poi
 2. With the varactors' describing function and the pair's compression, the largest errors are 1.32% at tt, 2.13% at ss_cold (low band at 0.2 V, model low) and 1.91% at ff_hot (high band at 1.0 V, model high). This is the model as built.
 3. The transistors' own tank amplitude in place of the model's (a check, not a model) still left 1.84% at ff_hot in the high band. A quasi-static sweep of the coupling switch's channel voltage moved the high band further from the transistors. So the amplitude estimate is not the main error. Turning off only the oscillating pair (its source node pulled to vdd), so that the other core and the buffer keep their bias in the tails-off runs, gave up to 2.54% at ff_hot, and the model keeps the loop-gain bench's definition.
 
-In the high band core 2's gates are driven through Cx, the coupling switch and Cy. The tuning transients show the switch's nodes swinging from 0.02 to 1.29 V (Cx side) and 0.02 to 0.95 V (Cy side) at tt, so the switch turns off near the top of each cycle and clips the gate drive. The low band has the same kind of switch in series with Cc, between tank 1 and core 2's gates. Lifting that switch's channel by 0.27 V (2 uA into each of its nodes through their 50 kohm) takes 0.030 pF off tank 1 at vtune 1.6 V and tt, and turning it fully off about 0.07 pF, while the tuning transients show its nodes swinging up to 0.99 V at vtune 0.2 V. Both switches charge-pump their own nodes as well, so their state in oscillation is neither the bias point nor a quasi-static swing about it. A model built from the bias point cannot see that, and the row stays open in the pending list with its figures.
+In the high band core 2's gates are driven through Cx, the coupling switch and Cy. The tuning transients show the switch's nodes swinging from 0.02 to 1.29 V (Cx side) and 0.02 to 0.95 V (Cy side) at tt, so the switch turns off near the top of each cycle and clips the gate drive. The low band has the same kind of switch in series with Cc, between tank 1 and core 2's gates. Lifting that switch's channel by 0.27 V (2 uA into each of its nodes through their 50 kohm) takes 0.030 pF off tank 1 at vtune 1.6 V and tt, and turning it fully off about 0.07 pF, while the tuning transients show its nodes swinging up to 0.99 V at vtune 0.2 V. The high-band switch also pumps its Cy side down (a mean of 0.557 V against 0.657 V on the Cx side at tt, vtune 0.8 V), so its state in oscillation is neither the bias point nor a quasi-static swing about it. A model built from the bias point cannot see that, and the row stays open in the pending list with its figures.
 
 ## Planted gate-resistor fault
 
