@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy import integrate
@@ -20,6 +21,7 @@ BANDS = {0: "low", 1: "high"}
 CARRIERS = {0: ("2g5", 2.5e9), 1: ("3g125", 3.125e9)}  # the band that holds each line rate
 OFFSET_HZ = 1e6
 CELLS = "vco_core"
+WORKERS = 2  # ngspice runs at once, one thread each
 
 # SWEEPS
 # The small-signal sweeps run past the tuning range, so that the describing function can
@@ -45,10 +47,13 @@ GATE_NODES = {group: (f"{group[:5]}_gp{group[-1]}", f"{group[:5]}_gn{group[-1]}"
               for group in GROUPS}
 
 LEFT_OUT = (
-    "the pair's triode region at the troughs, which .noise at the bias point cannot see",
+    "the pair's cyclostationary noise weighting: its white noise enters through F at the bias point "
+    "and its flicker noise as a quasi-static offset on each gate",
+    "core 2's tail and pair noise in the low band, where core 2 amplifies but does not set the "
+    "frequency",
     "the noise of the switches and buffer beyond the loss that they add to the tank",
     "noise on vtune, iref and vdd (the tuning source is taken as noiseless)",
-    "the amplitude's own noise (AM) and its conversion through the pair's capacitance",
+    "the amplitude's own noise (AM) and its conversion to phase",
     "the varactor loss, which is an estimate of 120 ohm per finger and not extracted",
 )
 
@@ -79,17 +84,42 @@ def tank_amplitude(tail_a, parallel_ohm, headroom_v):
     return min(2 / math.pi * tail_a * parallel_ohm, 2 * headroom_v)
 
 
-def leeson_dbc(f0, offset, q_loaded, noise_factor, signal_w, temp_k, flicker_corner_hz=0.0):
-    """Leeson's single-sideband phase noise in dBc/Hz."""
+def leeson_dbc(f0, offset, q_loaded, noise_factor, signal_w, temp_k):
+    """Leeson's white term, single sideband, in dBc/Hz."""
     white = 2 * noise_factor * BOLTZMANN * temp_k / signal_w
     resonator = 1 + (f0 / (2 * q_loaded * offset)) ** 2
-    flicker = 1 + flicker_corner_hz / offset
-    return 10 * math.log10(white * resonator * flicker)
+    return 10 * math.log10(white * resonator)
 
 
-def fm_dbc(gain_hz_per_v, noise_v2_per_hz, offset):
-    """Phase noise of a small noise voltage on a tuning node, K^2 Sv / (2 fm^2), in dBc/Hz."""
-    return 10 * math.log10(gain_hz_per_v ** 2 * noise_v2_per_hz / (2 * offset ** 2))
+def noise_factor(active_a2, parallel_ohm, temp_k):
+    """F = 1 + S_active / (4kT / R_p), with S_active in A^2/Hz across the tank."""
+    if active_a2 < 0 or parallel_ohm <= 0:
+        raise MeasureError(f"noise factor from {active_a2:g} A^2/Hz on {parallel_ohm:g} ohm")
+    return 1 + active_a2 / (4 * BOLTZMANN * temp_k / parallel_ohm)
+
+
+def fm_dbc(gain, density, offset):
+    """Phase noise of a slow source n of density S_n pushing by K = df/dn: K^2 S_n / (2 fm^2)."""
+    level = gain ** 2 * density / (2 * offset ** 2)
+    if not level > 0 or not math.isfinite(level):
+        raise MeasureError(f"FM term of K = {gain:g} on {density:g} per Hz is not a level")
+    return 10 * math.log10(level)
+
+
+def corner_offset(offsets, white, flicker):
+    """Lowest offset where the FM sum falls to the white term, by log interpolation, or None."""
+    offsets, white, flicker = (np.asarray(values, dtype=float) for values in (offsets, white, flicker))
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the offsets must rise")
+    above = flicker - white
+    if above[0] < 0:
+        return None
+    for index in range(1, offsets.size):
+        if above[index] <= 0:
+            share = above[index - 1] / (above[index - 1] - above[index])
+            low, high = np.log(offsets[index - 1]), np.log(offsets[index])
+            return float(np.exp(low + share * (high - low)))
+    return None
 
 
 def power_sum_dbc(levels):
@@ -223,7 +253,17 @@ def vtune_pin_farad(setup, band, vt):
 def tune_deck(setup):
     # The tune bench's own circuit and control block, with the command's models and cells.
     text = (Path(setup.root) / "benches" / "tune.spice").read_text()
-    body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".include")]
+    body, skipping = [], False
+    for line in text.splitlines()[1:]:
+        marker = line.strip().upper()
+        if marker == "* SETTLE RUNS":
+            skipping = True
+        elif marker == "* END SETTLE RUNS":
+            skipping = False
+        elif not skipping and not line.lower().startswith(".include"):
+            body.append(line)
+    if skipping:
+        raise MeasureError("benches/tune.spice: SETTLE RUNS has no end")
     head = setup.circuit(0, "tuning transients").splitlines()[:6]
     return "\n".join(head + body) + "\n"
 
@@ -467,68 +507,148 @@ def device_power(wave, devices, suffix=""):
     return total
 
 
-def carrier_noise(setup, tank, band, curve, tails, pairs, tail_a, headroom, temp_k):
-    """Phase-noise terms at the band's carrier; prints them and returns them against offset."""
-    folder = setup.folder
-    source = f"xdut.xcore.s{band + 1}"
+OFFSETS = np.logspace(4, 7, 16)  # 10 kHz to 10 MHz, five points a decade
+NOISE_SWEEP = "dec 10 1k 100meg"
 
-    # CARRIER
-    tag, carrier = CARRIERS[band]
-    freqs = np.array([item[1] for item in curve])
-    if not freqs.min() <= carrier <= freqs.max():
-        raise MeasureError(f"{carrier / 1e9} GHz is outside the model's {BANDS[band]} band "
-                           f"({freqs.min() / 1e9:.3f} to {freqs.max() / 1e9:.3f} GHz)")
-    vt0 = float(np.interp(carrier, freqs, CURVE_VTUNE))
-    f0, amplitude, resistance, capacitance = tank.solve(vt0, tail_a, headroom)
+
+class Carrier(NamedTuple):
+    band: int
+    tag: str
+    vtune: float
+    freq_hz: float
+    amplitude: float  # differential peak, V, from the large-signal solve
+
+
+def white_term(setup, tank, carrier, tails, pairs, temp_k):
+    """Leeson's white term at the carrier: its inputs as figures, and the level against offset."""
+    band, tag, vt0, f0, amplitude = carrier
+    resistance = tank.parallel_ohm(vt0, f0)
+    capacitance = tank.large_signal_capacitance(vt0, f0, amplitude)
     q_loaded = 2 * math.pi * f0 * capacitance * resistance
     signal_w = amplitude ** 2 / 2 / resistance
-    figure(f"{tag}_vtune_v", vt0, 1.0, 4)
-    figure(f"{tag}_q", q_loaded, 1.0, 3)
-    figure(f"{tag}_amp_mvpd", amplitude, 1e3, 1)
 
-    # Noise factor and flicker corner at the carrier
+    # Noise of the running core's pair and tail at f0, referred to a current across the tank
     p, n = tank_nodes(band)
-    ngspice(folder, f"noise_f0_{band}", noise_deck(
-        setup, band, vt0, f"v({p},{n})", f"iprobe {n} {p} dc 0 ac 1",
-        f"lin 1 {f0:.8g} {f0:.8g}", f"noise_f0_{band}", tails + pairs))
-    wave = read_noise(folder, f"noise_f0_{band}")
-    active = device_power(wave, tails + pairs)
-    everything = wave["onoise_spectrum"] ** 2
-    active_a2 = float((wave["inoise_spectrum"] ** 2 * active / everything)[0])
-    noise_factor = 1 + active_a2 / (4 * BOLTZMANN * temp_k / resistance)
-    flicker = device_power(wave, tails + pairs, ".1overf")
-    thermal = device_power(wave, tails + pairs, ".id")
-    corner_hz = float((f0 * flicker / thermal)[0])
-    figure(f"{tag}_noise_factor", noise_factor, 1.0, 3)
-    figure(f"{tag}_flicker_corner_khz", corner_hz, 1e-3, 2)
+    name = f"noise_f0_{band}"
+    ngspice(setup.folder, name, noise_deck(setup, band, vt0, f"v({p},{n})",
+                                           f"iprobe {n} {p} dc 0 ac 1",
+                                           f"lin 1 {f0:.8g} {f0:.8g}", name, tails + pairs))
+    wave = read_noise(setup.folder, name)
+    to_current = (wave["inoise_spectrum"] ** 2 / wave["onoise_spectrum"] ** 2)[0]
+    pair_a2 = float(to_current * device_power(wave, pairs)[0])
+    tail_a2 = float(to_current * device_power(wave, tails)[0])
+    bias_point = noise_factor(pair_a2 + tail_a2, resistance, temp_k)
+    scale = tank.active_scale(vt0, f0)
+    compressed = noise_factor(scale * pair_a2 + tail_a2, resistance, temp_k)
 
-    # Gate nodes and tail current at the offsets
-    offsets_sweep = "dec 5 10k 100meg"
-    terms = {}
+    figure(f"{tag}_vtune_v", vt0, 1.0, 4)
+    figure(f"{tag}_f_ghz", f0, 1e-9, 5)
+    figure(f"{tag}_amp_mvpd", amplitude, 1e3, 1)
+    figure(f"{tag}_rp_ohm", resistance, 1.0, 1)
+    figure(f"{tag}_q", q_loaded, 1.0, 3)
+    figure(f"{tag}_signal_uw", signal_w, 1e6, 1)
+    figure(f"{tag}_noise_factor", bias_point, 1.0, 3)
+    figure(f"{tag}_pair_compression", scale, 1.0, 3)
+    figure(f"{tag}_noise_factor_compressed", compressed, 1.0, 3)
+    figure(f"{tag}_white_compressed_dbc",
+           leeson_dbc(f0, OFFSET_HZ, q_loaded, compressed, signal_w, temp_k), 1.0, 2)
+    return lambda offset: leeson_dbc(f0, offset, q_loaded, bias_point, signal_w, temp_k)
+
+
+def varactor_sources(setup, tank, carrier):
+    """Pushing and node noise of every varactor gate node, {node: (K in Hz/V, freq, V^2/Hz)}."""
+    band, _, vt0, f0, amplitude = carrier
+    capacitance = tank.large_signal_capacitance(vt0, f0, amplitude)
+    p, n = tank_nodes(band)
+    sources = {}
     for group in GROUPS:
-        share = -f0 / (2 * capacitance) * tank.group_slope(group, vt0, f0, amplitude) / 2
+        # Half the group's slope: each of its two nodes moves one side of the tank
+        gain = -f0 / (2 * capacitance) * tank.group_slope(group, vt0, f0, amplitude) / 2
         for node in GATE_NODES[group]:
-            ngspice(folder, f"noise_{band}_{node}", noise_deck(
-                setup, band, vt0, f"v({gate(node)})", f"iprobe {n} {p} dc 0 ac 1",
-                offsets_sweep, f"noise_{band}_{node}"))
-            wave = read_noise(folder, f"noise_{band}_{node}")
-            terms[node] = (share, wave["frequency"], wave["onoise_spectrum"] ** 2)
-    ngspice(folder, f"noise_{band}_tail", noise_deck(
-        setup, band, vt0, f"v({source})", f"itprobe 0 {source} dc 0 ac 1", offsets_sweep,
-        f"noise_{band}_tail", tails))
-    wave = read_noise(folder, f"noise_{band}_tail")
-    tail_a2 = wave["inoise_spectrum"] ** 2 * device_power(wave, tails) / wave["onoise_spectrum"] ** 2
-    step = 0.02 * tail_a
-    up = tank.solve(vt0, tail_a + step, headroom)[0]
-    down = tank.solve(vt0, tail_a - step, headroom)[0]
-    tail_gain = (up - down) / (2 * step)
-    figure(f"{tag}_df_dtail_mhz_ma", tail_gain, 1e-9, 4)
-    kvco = (tank.solve(vt0 + 0.01, tail_a, headroom)[0]
-            - tank.solve(vt0 - 0.01, tail_a, headroom)[0]) / 0.02
+            name = f"noise_{band}_{node}"
+            ngspice(setup.folder, name, noise_deck(setup, band, vt0, f"v({gate(node)})",
+                                                   f"iprobe {n} {p} dc 0 ac 1", NOISE_SWEEP, name))
+            wave = read_noise(setup.folder, name)
+            sources[node] = (gain, wave["frequency"], wave["onoise_spectrum"] ** 2)
+    return sources
+
+
+def transistor_sources(setup, carrier, workers):
+    """Pushing measured in transients and density from .noise of the tail and pair gates."""
+    from edevo import pushing
+
+    band, tag, vt0, _, _ = carrier
+    pushed = pushing.measure_pushing(setup, band, vt0, workers=workers)
+    tail_freq, tail_density = pushing.tail_noise(setup, band, vt0, NOISE_SWEEP)
+    gates = pushing.gate_noise(setup, band, vt0, NOISE_SWEEP)
+    sources = {}
+    for name, result in pushed.items():
+        if name == "tail":
+            sources[name] = (result.gain, tail_freq, tail_density)
+            figure(f"{tag}_push_tail_mhz_ma", result.gain, 1e-9, 4)
+        else:
+            frequency, density = gates[name]
+            sources[name] = (result.gain, frequency, density)
+            figure(f"{tag}_push_{name}_mhz_v", result.gain, 1e-6, 4)
+    return sources
+
+
+def phase_noise(setup, tank, carrier, tails, pairs, temp_k, workers):
+    """Every term at the carrier against offset; prints the 1 MHz figures and returns the rows."""
+    from edevo import pushing
+
+    tag = carrier.tag
+    white = white_term(setup, tank, carrier, tails, pairs, temp_k)
+    slow = transistor_sources(setup, carrier, workers)
+    slow.update(varactor_sources(setup, tank, carrier))
+
+    def terms_at(offset):
+        return {name: fm_dbc(gain, pushing.density_at(frequency, density, offset), offset)
+                for name, (gain, frequency, density) in slow.items()}
+
+    rows = []
+    for offset in OFFSETS:
+        fm = terms_at(offset)
+        rows.append((float(offset), white(offset), fm, power_sum_dbc([white(offset), *fm.values()])))
+
+    # 1 MHZ FIGURES
+    fm = terms_at(OFFSET_HZ)
+    levels = [white(OFFSET_HZ), *fm.values()]
+    figure(f"{tag}_white_dbc", white(OFFSET_HZ), 1.0, 2)
+    figure(f"{tag}_fm_tail_dbc", fm["tail"], 1.0, 2)
+    pair_terms = [level for name, level in fm.items() if name.startswith("gate_")]
+    for name, level in fm.items():
+        if name != "tail":
+            figure(f"{tag}_fm_{name}_dbc", level, 1.0, 2)
+    figure(f"{tag}_fm_pair_dbc", power_sum_dbc(pair_terms), 1.0, 2)
+    varactors = [level for name, level in fm.items() if name.startswith("xvar")]
+    figure(f"{tag}_fm_varactors_dbc", power_sum_dbc(varactors), 1.0, 2)
+    figure(f"{tag}_fm_sum_dbc", power_sum_dbc(list(fm.values())), 1.0, 2)
+
+    # Corner on a fine grid, so that it is not read off five points a decade
+    fine = np.logspace(3, 8, 201)
+    flicker = [power_sum_dbc(list(terms_at(offset).values())) for offset in fine]
+    corner = corner_offset(fine, [white(offset) for offset in fine], flicker)
+    if corner is not None:
+        figure(f"{tag}_corner_khz", corner, 1e-3, 1)
+    elif flicker[0] < white(fine[0]):
+        print(f"{tag}: no 1/f3 corner, the FM sum is under the white term at 1 kHz")
+    else:
+        print(f"{tag}: no 1/f3 corner, the FM sum is over the white term up to 100 MHz")
+    figure(f"pn_{tag}_dbc", power_sum_dbc(levels), 1.0, 2)
+    return rows
+
+
+def tuning_port(setup, tank, carrier, curve):
+    """Static and dynamic Kvco, the pin's capacitance and the tuning input's sensitivity."""
+    band, tag, vt0, f0, amplitude = carrier
+    vtune = np.array([item[0] for item in curve])
+    freq = np.array([item[1] for item in curve])
+    kvco = float(np.interp(vt0, vtune, np.gradient(freq, vtune)))
     figure(f"{tag}_kvco_ghz_v", kvco, 1e-9, 4)
 
-    # Above its 1 Mohm corner each gate node follows vtune through its own varactor, so
-    # only about the share k of a vtune step reaches the varactor.
+    # Above its 1 Mohm corner each gate node follows vtune through its own varactor, so only
+    # about the share k of a vtune step reaches the varactor.
     slopes = {group: tank.group_slope(group, vt0, f0, amplitude) for group in GROUPS}
     followed = sum(slopes[group] * tank._at(tank.ratio[group], LOSS_VTUNE, vt0, f0)
                    for group in GROUPS)
@@ -536,36 +656,62 @@ def carrier_noise(setup, tank, band, curve, tails, pairs, tail_a, headroom, temp
     figure(f"{tag}_kvco_dynamic_ratio", ratio, 1.0, 3)
     figure(f"{tag}_kvco_dynamic_ghz_v", kvco * ratio, 1e-9, 4)
     figure(f"{tag}_vtune_pin_pf", vtune_pin_farad(setup, band, vt0), 1e12, 2)
-
-    rows = []
-    for index, offset in enumerate(terms[GATE_NODES[GROUPS[0]][0]][1]):
-        offset = float(offset)
-        leeson = leeson_dbc(f0, offset, q_loaded, noise_factor, signal_w, temp_k, corner_hz)
-        gates = {node: fm_dbc(share, float(noise[index]), offset)
-                 for node, (share, _, noise) in terms.items() if share != 0}
-        tail_term = fm_dbc(tail_gain, float(tail_a2[index]), offset) if tail_gain else None
-        levels = [leeson, *gates.values()] + ([tail_term] if tail_term is not None else [])
-        rows.append((offset, leeson, gates, tail_term, power_sum_dbc(levels)))
-    at = min(rows, key=lambda row: abs(math.log(row[0] / OFFSET_HZ)))
-    if abs(at[0] / OFFSET_HZ - 1) > 1e-3:
-        raise MeasureError("the noise sweep has no point at 1 MHz")
-    white = leeson_dbc(f0, OFFSET_HZ, q_loaded, noise_factor, signal_w, temp_k)
-    figure(f"{tag}_leeson_white_dbc", white, 1.0, 2)
-    figure(f"{tag}_leeson_dbc", at[1], 1.0, 2)
-    for node, level in at[2].items():
-        figure(f"{tag}_fm_{node}_dbc", level, 1.0, 2)
-    if at[2]:
-        figure(f"{tag}_fm_gates_dbc", power_sum_dbc(list(at[2].values())), 1.0, 2)
-    figure(f"{tag}_fm_tail_dbc", at[3], 1.0, 2)
     figure(f"{tag}_tuning_dbc_per_nv", fm_dbc(kvco, 1e-18, OFFSET_HZ), 1.0, 2)
-    figure(f"{tag}_pn_without_flicker_factor_dbc",
-           power_sum_dbc([white, *at[2].values()] + ([at[3]] if at[3] is not None else [])),
-           1.0, 2)
-    figure(f"pn_{tag}_dbc", at[4], 1.0, 2)
-    return rows
+
+
+# LARGE SIGNAL
+
+def corrected_curve(curve, solved):
+    """The bias-point curve scaled by the large-signal solves' ratio to it, between them.
+
+    curve holds (vtune, frequency, ...) rows on the fine grid, and solved maps vtune to the
+    large-signal (frequency, amplitude) at the tuning points. Each row keeps its bias-point
+    frequency behind the corrected one, and its amplitude is interpolated between the solves.
+    """
+    points = sorted(solved)
+    ratio = [solved[vt][0] / next(row[1] for row in curve if abs(row[0] - vt) < 1e-9)
+             for vt in points]
+    amplitude = [solved[vt][1] for vt in points]
+    return [(row[0], row[1] * float(np.interp(row[0], points, ratio)), row[1],
+             float(np.interp(row[0], points, amplitude))) + tuple(row[2:])
+            for row in curve]
+
+
+def carrier_vtune(curve, carrier_hz, band):
+    vtune = np.array([row[0] for row in curve])
+    freq = np.array([row[1] for row in curve])
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"the model's {BANDS[band]} band does not rise with vtune")
+    if not freq[0] <= carrier_hz <= freq[-1]:
+        raise MeasureError(f"{carrier_hz / 1e9} GHz is outside the model's {BANDS[band]} band "
+                           f"({freq[0] / 1e9:.3f} to {freq[-1] / 1e9:.3f} GHz)")
+    return float(np.interp(carrier_hz, freq, vtune))
+
+
+def start_tune(setup):
+    """Start the sixteen tuning transients beside the model's own runs."""
+    name = "tune"
+    deck = setup.folder / f"{name}.sp"
+    deck.write_text(tune_deck(setup))
+    log = (setup.folder / f"{name}.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=log,
+                            stderr=subprocess.STDOUT)
+
+
+def finish_tune(setup, job):
+    code = job.wait()
+    output = (setup.folder / "tune.log").read_text(errors="replace")
+    if code != 0:
+        raise MeasureError(f"tune.sp: ngspice exited {code} (see tune.log)")
+    for line in output.splitlines():
+        if line.startswith("Error") or "Timestep too small" in line or "singular matrix" in line:
+            raise MeasureError(f"tune.sp: {line.strip()} (see tune.log)")
 
 
 def main(argv):
+    # The solvers import this module's deck writers, so they are imported where they are used.
+    from edevo import large_signal
+
     folder = Path(os.environ.get("SIGNOFF_DIR", argv[0] if argv else ""))
     if not folder.is_dir():
         raise MeasureError(f"run folder {folder} not found (set SIGNOFF_DIR)")
@@ -577,51 +723,69 @@ def main(argv):
     root = Path.cwd()
     setup = Setup(folder, header, netlist, root)
 
-    print("model: every figure below is an estimate from small-signal runs of the extracted core")
+    print("model: every figure below is an estimate from small-signal and forced large-signal "
+          "runs of the extracted core")
     for item in LEFT_OUT:
         print(f"model: left out, {item}")
+    tune_job = start_tune(setup)
 
-    curves, noise_rows = {}, {}
+    # SMALL-SIGNAL TANKS
+    tanks, devices, curves = {}, {}, {}
     for band in BANDS:
         probe_deck = folder / f"circuit_{band}.sp"
         probe_deck.write_text(setup.circuit(band, "circuit") + ".end\n")
-        devices = mos_devices(probe_deck)
-        core = [device for device in devices if device.path.startswith("xdut.xcore.")]
+        core = [device for device in mos_devices(probe_deck) if device.path.startswith("xdut.xcore.")]
         source = f"xdut.xcore.s{band + 1}"
         tails = [d for d in core if source in (d.drain, d.source) and "tail" in d.gate]
         pairs = [d for d in core if source in (d.drain, d.source) and "tail" not in d.gate
                  and d.gate != d.drain]
         if not tails or len(pairs) != 2:
             raise MeasureError(f"core {band + 1}: {len(tails)} tail and {len(pairs)} pair devices")
+        devices[band] = (tails, pairs)
 
         output = ngspice(folder, f"sweep_{band}", sweep_deck(setup, band, tails))
         tank = Tank(folder, band, output, inductance(root, band), array_sizes(netlist, band))
         tail_a = sum(abs(tank.op[f"@m.{d.path}.m{d.model}[id]"]) for d in tails)
         headroom = tank.op["v(vddm)"] - tank.op[f"v({source})"]
         figure(f"{BANDS[band]}_tail_ma", tail_a, 1e3, 3)
-
-        # TUNING CURVE
-        curve = []
+        tanks[band] = tank
+        curves[band] = []
         for vt in CURVE_VTUNE:
             frequency, amplitude, resistance, capacitance = tank.solve(vt, tail_a, headroom)
-            curve.append((vt, frequency, tank.small_signal_hz(vt), amplitude, resistance,
-                          capacitance))
-        curves[band] = curve
-        for vt in VTUNE:
-            row = next(item for item in curve if abs(item[0] - vt) < 1e-9)
-            name = f"model_{BANDS[band]}_{vt:.1f}".replace(".", "v")
-            figure(f"{name}_f_ghz", row[1], 1e-9, 5)
-            figure(f"{name}_amp_mvpd", row[3], 1e3, 1)
-            figure(f"{name}_rp_ohm", row[4], 1.0, 1)
+            curves[band].append((vt, frequency, amplitude, resistance, capacitance))
 
-        noise_rows[band] = carrier_noise(setup, tank, band, curve, tails, pairs, tail_a,
-                                         headroom, temp_k)
+    # LARGE-SIGNAL SOLVES
+    guesses = [(band, vt, row[1], row[2]) for band in BANDS for vt in VTUNE
+               for row in curves[band] if abs(row[0] - vt) < 1e-9]
+    solved = dict(zip([(band, vt) for band, vt, _, _ in guesses],
+                      large_signal.solve_points(setup, guesses, workers=WORKERS)))
+    carriers = {}
+    for band in BANDS:
+        curves[band] = corrected_curve(curves[band], {vt: solved[band, vt][:2] for vt in VTUNE})
+        for vt in VTUNE:
+            name = f"model_{BANDS[band]}_{vt:.1f}".replace(".", "v")
+            figure(f"{name}_f_ghz", solved[band, vt][0], 1e-9, 5)
+            figure(f"{name}_amp_mvpd", solved[band, vt][1], 1e3, 1)
+        tag, carrier_hz = CARRIERS[band]
+        vt0 = carrier_vtune(curves[band], carrier_hz, band)
+        amplitude = float(np.interp(vt0, [row[0] for row in curves[band]],
+                                    [row[3] for row in curves[band]]))
+        carriers[band] = (band, vt0, carrier_hz, amplitude)
+    at_carrier = large_signal.solve_points(setup, list(carriers.values()), workers=WORKERS)
+
+    # PHASE NOISE
+    noise_rows = {}
+    for band, (f0, amplitude, *_) in zip(BANDS, at_carrier):
+        carrier = Carrier(band, CARRIERS[band][0], carriers[band][1], f0, amplitude)
+        tails, pairs = devices[band]
+        noise_rows[band] = phase_noise(setup, tanks[band], carrier, tails, pairs, temp_k, WORKERS)
+        tuning_port(setup, tanks[band], carrier, curves[band])
 
     # AGREEMENT WITH THE TRANSISTORS
-    ngspice(folder, "tune", tune_deck(setup))
+    finish_tune(setup, tune_job)
     errors = []
     for band in BANDS:
-        model_f = [next(item[1] for item in curves[band] if abs(item[0] - vt) < 1e-9) for vt in VTUNE]
+        model_f = [solved[band, vt][0] for vt in VTUNE]
         measured = [transient_hz(folder, band, vt) for vt in VTUNE]
         for vt, model_hz, tran_hz in zip(VTUNE, model_f, measured):
             error = 100 * (model_hz / tran_hz - 1)
@@ -643,22 +807,21 @@ def write_tables(folder, curves, noise_rows):
         out.writerow(["band", "vtune_v", "f_model_ghz", "f_small_signal_ghz", "amplitude_vpd",
                       "rp_ohm", "c_pf", "f_transistor_ghz"])
         for band, curve in curves.items():
-            for vt, frequency, small, amplitude, resistance, capacitance, measured in curve:
+            for vt, frequency, small, amplitude, _, resistance, capacitance, measured in curve:
                 out.writerow([BANDS[band], f"{vt:.3f}", f"{frequency / 1e9:.6f}",
                               f"{small / 1e9:.6f}", f"{amplitude:.4f}", f"{resistance:.2f}",
                               f"{capacitance * 1e12:.5f}",
                               "" if measured is None else f"{measured / 1e9:.6f}"])
     for band, rows in noise_rows.items():
         tag = CARRIERS[band][0]
-        nodes = list(rows[0][2])
+        names = list(rows[0][2])
         with (folder / f"model_noise_{tag}.csv").open("w", newline="") as handle:
             out = csv.writer(handle)
-            out.writerow(["offset_hz", "leeson_dbc", *(f"fm_{node}_dbc" for node in nodes),
-                          "fm_tail_dbc", "total_dbc"])
-            for offset, leeson, gates, tail_term, total in rows:
-                out.writerow([f"{offset:.6g}", f"{leeson:.3f}",
-                              *(f"{gates[node]:.3f}" for node in nodes),
-                              "" if tail_term is None else f"{tail_term:.3f}", f"{total:.3f}"])
+            out.writerow(["offset_hz", "white_dbc", *(f"fm_{name}_dbc" for name in names),
+                          "total_dbc"])
+            for offset, white, fm, total in rows:
+                out.writerow([f"{offset:.6g}", f"{white:.3f}",
+                              *(f"{fm[name]:.3f}" for name in names), f"{total:.3f}"])
 
 
 if __name__ == "__main__":

@@ -131,29 +131,28 @@ def read_curve(path):
 
 
 def read_noise(path):
+    """Offsets, white term, tail FM, pair gates' FM, varactor gates' FM and total, in dBc/Hz."""
     with need_file(path).open(newline="") as handle:
         rows = list(csv.reader(handle))
     header = rows[0] if rows else []
-    gates = [column for column, name in enumerate(header)
-             if name.startswith("fm_") and name != "fm_tail_dbc"]
-    if header[:2] != ["offset_hz", "leeson_dbc"] or header[-2:] != ["fm_tail_dbc", "total_dbc"] \
-            or len(gates) != len(header) - 4:
+    pair = [column for column, name in enumerate(header) if name.startswith("fm_gate_")]
+    varactors = [column for column, name in enumerate(header) if name.startswith("fm_xvar")]
+    if header[:3] != ["offset_hz", "white_dbc", "fm_tail_dbc"] or header[-1] != "total_dbc" \
+            or len(pair) + len(varactors) != len(header) - 4:
         raise MeasureError(f"{path}: unexpected header {header}")
-    if not gates:
-        raise MeasureError(f"{path}: no varactor gate FM columns")
+    if not pair or not varactors:
+        raise MeasureError(f"{path}: no pair gate or no varactor gate FM columns")
     if len(rows) < 3 or any(len(row) != len(header) for row in rows[1:]):
         raise MeasureError(f"{path}: too few rows, or a row of the wrong length")
-
-    # The model leaves the tail column empty when the tail current does not move the frequency.
-    tail_empty = [row[-2] == "" for row in rows[1:]]
-    if any(tail_empty) and not all(tail_empty):
-        raise MeasureError(f"{path}: fm_tail_dbc is empty on some rows only")
     table = np.array([[finite_number(value, f"{path}: line {number} {name}")
-                       for name, value in zip(header, row) if value != "" or name != "fm_tail_dbc"]
+                       for name, value in zip(header, row)]
                       for number, row in enumerate(rows[1:], 2)])
-    gate_sum = 10 * np.log10(np.sum(10 ** (table[:, gates] / 10), axis=1))
-    tail = None if all(tail_empty) else table[:, -2]
-    return table[:, 0], table[:, 1], gate_sum, tail, table[:, -1]
+
+    def power_sum(columns):
+        return 10 * np.log10(np.sum(10 ** (table[:, columns] / 10), axis=1))
+
+    return (table[:, 0], table[:, 1], table[:, 2], power_sum(pair), power_sum(varactors),
+            table[:, -1])
 
 
 # DRAWING
@@ -245,14 +244,12 @@ def plot_phase_noise(runs, specs, limits_path, out):
     fig, axes = new_plot("Phase noise at tt", MODEL, columns=2)
     for ax, (tag, title) in zip(axes, CARRIERS):
         path = runs / "model" / "tt" / f"model_noise_{tag}.csv"
-        offset, leeson, gates, tail, total = read_noise(path)
+        offset, white, tail, pair, varactors, total = read_noise(path)
         ax.semilogx(offset, total, "k-", lw=1.6, label="total")
-        ax.semilogx(offset, leeson, "-", lw=1, label="Leeson")
-        ax.semilogx(offset, gates, "-", lw=1, label="varactor gates FM")
-        if tail is None:
-            ax.text(0.03, 0.03, "no tail FM term", transform=ax.transAxes, fontsize=7)
-        else:
-            ax.semilogx(offset, tail, "-", lw=1, label="tail FM")
+        ax.semilogx(offset, white, "-", lw=1, label="Leeson, white")
+        ax.semilogx(offset, tail, "-", lw=1, label="tail current FM")
+        ax.semilogx(offset, pair, "-", lw=1, label="pair gates FM")
+        ax.semilogx(offset, varactors, "-", lw=1, label="varactor gates FM")
         level = limit(specs, f"phase_noise_{tag}", "max", limits_path)
         ax.plot(1e6, level, "rv", ms=7, label=f"limit {level:g} dBc/Hz at 1 MHz")
         ax.set_title(title, fontsize=9)

@@ -43,10 +43,19 @@ def test_leeson_by_hand():
     assert level == pytest.approx(-116.853, abs=0.01)
 
 
-def test_leeson_flicker_factor():
-    plain = model.leeson_dbc(2.5e9, 1e6, 6.0, 4.0, 5e-4, 300.0)
-    with_corner = model.leeson_dbc(2.5e9, 1e6, 6.0, 4.0, 5e-4, 300.0, flicker_corner_hz=3e6)
-    assert with_corner - plain == pytest.approx(10 * math.log10(4), abs=1e-9)
+def test_noise_factor_by_hand():
+    # 1e-22 A^2/Hz of device noise on 250 ohm at 300 K, where 4kT/R = 6.6271e-23 A^2/Hz
+    assert model.noise_factor(1e-22, 250.0, 300.0) == pytest.approx(1 + 1e-22 / 6.6271e-23, rel=1e-4)
+    assert model.noise_factor(0.0, 250.0, 300.0) == 1.0
+    with pytest.raises(MeasureError):
+        model.noise_factor(-1e-22, 250.0, 300.0)
+
+
+def test_white_term_has_no_flicker_factor():
+    # Below the resonator's corner the white term falls exactly 20 dB a decade, at 10 kHz too.
+    near = model.leeson_dbc(3.125e9, 1e4, 7.0, 5.0, 1e-3, 300.0)
+    far = model.leeson_dbc(3.125e9, 1e5, 7.0, 5.0, 1e-3, 300.0)
+    assert near - far == pytest.approx(20.0, abs=1e-6)
 
 
 def test_leeson_falls_20_db_a_decade():
@@ -104,3 +113,55 @@ def test_unparsed_operating_point_fails():
         model.op_values("no such section\n", "OP_BEGIN")
     with pytest.raises(MeasureError):
         model.op_values("OP_BEGIN\nv(a) = nan\n", "OP_BEGIN")
+
+
+# 1/F^3 CORNER
+
+def test_corner_where_the_fm_sum_meets_the_white_term():
+    # White -100 - 20x and FM -110 - 28.4x dBc/Hz with x = log10(f / 1 MHz) meet at
+    # x = -10 / 8.4, so 64.6 kHz, and both lines are straight in log f.
+    offsets = np.logspace(3, 8, 11)
+    x = np.log10(offsets / 1e6)
+    corner = model.corner_offset(offsets, -100 - 20 * x, -110 - 28.4 * x)
+    assert corner == pytest.approx(1e6 * 10 ** (-10 / 8.4), rel=1e-9)
+
+
+def test_corner_outside_the_sweep():
+    offsets = np.logspace(3, 8, 11)
+    assert model.corner_offset(offsets, np.full(11, -100.0), np.full(11, -120.0)) is None
+    assert model.corner_offset(offsets, np.full(11, -100.0), np.full(11, -90.0)) is None
+    with pytest.raises(MeasureError):
+        model.corner_offset(offsets[::-1], np.zeros(11), np.zeros(11))
+
+
+def test_fm_term_of_a_tail_current():
+    # 10 MHz/mA on 1e-22 A^2/Hz at 1 MHz: 1e10^2 * 1e-22 / 2e12 = 5e-15, so -143.0 dBc/Hz
+    assert model.fm_dbc(10e6 / 1e-3, 1e-22, 1e6) == pytest.approx(-143.01, abs=0.01)
+    with pytest.raises(MeasureError):
+        model.fm_dbc(0.0, 1e-22, 1e6)
+
+
+# LARGE-SIGNAL CURVE
+
+def test_corrected_curve_follows_the_solves():
+    # A bias-point curve 2% high everywhere is pulled onto the solves at the tuning points,
+    # and between them by the interpolated ratio.
+    curve = [(vt, 2.5e9 * (1 + 0.2 * vt) * 1.02, 0.9, 400.0) for vt in (0.2, 0.3, 0.4)]
+    solved = {0.2: (2.5e9 * 1.04, 1.0), 0.4: (2.5e9 * 1.08 * 1.01, 1.2)}
+    corrected = model.corrected_curve(curve, solved)
+    assert corrected[0][1] == pytest.approx(solved[0.2][0], rel=1e-12)
+    assert corrected[2][1] == pytest.approx(solved[0.4][0], rel=1e-12)
+    middle = 2.5e9 * 1.06 * 1.02 * (1 / 1.02 + 1.01 / 1.02) / 2
+    assert corrected[1][1] == pytest.approx(middle, rel=1e-12)
+    assert corrected[1][2] == curve[1][1]
+    assert corrected[1][3] == pytest.approx(1.1, rel=1e-12)
+    assert corrected[1][4:] == (0.9, 400.0)
+
+
+def test_carrier_vtune_inside_a_rising_band_only():
+    curve = [(vt, 2.3e9 + 0.5e9 * vt) for vt in (0.2, 0.6, 1.0)]
+    assert model.carrier_vtune(curve, 2.5e9, 0) == pytest.approx(0.4, rel=1e-12)
+    with pytest.raises(MeasureError):
+        model.carrier_vtune(curve, 3.0e9, 0)
+    with pytest.raises(MeasureError):
+        model.carrier_vtune(curve[::-1], 2.5e9, 0)

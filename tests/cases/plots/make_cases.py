@@ -12,6 +12,7 @@ CURVE_VTUNE = np.round(np.arange(0.2, 1.6001, 0.05), 3)
 BANDS = {0: "low", 1: "high"}
 CORNERS = {"tt": 1.0, "ss_cold": 1.025, "ff_hot": 0.975}  # frequency scale of each corner
 GATE_NODES = ("xvar1_gph", "xvar1_gnh", "xvar2_gph", "xvar2_gnh")
+PAIR_GATES = ("gate_a", "gate_b")
 
 
 def label(vtune):
@@ -119,20 +120,22 @@ def power_sum(levels):
     return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
 
 
-def write_noise(folder, tag, carrier, leeson_1mhz):
-    header = ["offset_hz", "leeson_dbc", *(f"fm_{node}_dbc" for node in GATE_NODES),
-              "fm_tail_dbc", "total_dbc"]
+def write_noise(folder, tag, carrier, white_1mhz):
+    names = ["tail", *PAIR_GATES, *GATE_NODES]
+    header = ["offset_hz", "white_dbc", *(f"fm_{name}_dbc" for name in names), "total_dbc"]
     rows = [",".join(header)]
-    corner_hz = 150e3 if carrier < 3e9 else 120e3
-    for offset in np.logspace(4, 8, 21):
+    for offset in np.logspace(4, 7, 16):
         decades = math.log10(offset / 1e6)
-        leeson = leeson_1mhz - 20 * decades + 10 * math.log10(1 + corner_hz / offset)
-        gates = [-122.0 - 20 * decades + 10 * math.log10(1 + 400e3 / offset) - 0.5 * k
+        white = white_1mhz - 20 * decades
+        tail = -100.0 - 28.4 * decades  # flicker, slope 0.84
+        pair = [-129.0 - 28.4 * decades - 0.5 * k for k in range(len(PAIR_GATES))]
+        gates = [-122.0 - 20 * decades + 10 * math.log10(1 / (1 + (offset / 36e3) ** 2))
+                 + 10 * math.log10(1 + (1e6 / 36e3) ** 2) - 0.5 * k
                  for k in range(len(GATE_NODES))]
-        tail = -125.0 - 20 * decades + 10 * math.log10(1 + 1e6 / offset)
-        total = power_sum([leeson, *gates, tail])
-        rows.append(",".join([f"{offset:.6g}", f"{leeson:.3f}", *(f"{g:.3f}" for g in gates),
-                              f"{tail:.3f}", f"{total:.3f}"]))
+        terms = [tail, *pair, *gates]
+        total = power_sum([white, *terms])
+        rows.append(",".join([f"{offset:.6g}", f"{white:.3f}", *(f"{g:.3f}" for g in terms),
+                              f"{total:.3f}"]))
     (folder / f"model_noise_{tag}.csv").write_text("\n".join(rows) + "\n")
 
 
