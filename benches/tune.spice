@@ -39,6 +39,61 @@ shold vt_set vtune hold 0 hold_switch
 vhold hold 0 pwl(0 1 10n 1 10.1n 0)
 .model hold_switch sw(vt=0.5 ron=20 roff=1e12)
 
+* START HOLDS
+* Every slow inner node of the core is servoed to its own bias node until 12 ns, while the swing
+* grows: the varactor gates behind 1 Mohm (2 to 4 us), core 2's gates behind 25 kohm (27 ns) and
+* the switch nodes behind 50 kohm (30 to 90 ns). Each servo senses its node through a 1 ns
+* low-pass and feeds 1 mS back, so the node settles in a few ns and the carrier sees only a small
+* inductive load, which raises the frequency by about 0.35% while the holds are on. A released
+* servo draws no current, so nothing is left behind on the node, and the servos slow the run by
+* nothing measurable. The on switches pump their Cy side below their Cx side even under the
+* servos, because the channel is far stronger than 1 mS, and the pair's mean, which is the slow
+* part, starts at vsw where it settles.
+.subckt start_servo node bias gate g=1m tau=1n
+bsense 0 mean i = (v(node) - v(mean)) * 1m
+csense mean 0 {tau * 1m}
+bfeed 0 node i = {g} * (v(bias) - v(mean)) * v(gate)
+.ends start_servo
+vsettle settle 0 pwl(0 1 12n 1 12.1n 0)
+xsv1gph xdut.xcore.xvar1_gph xdut.xcore.vbh settle start_servo
+xsv1gnh xdut.xcore.xvar1_gnh xdut.xcore.vbh settle start_servo
+xsv1gpl xdut.xcore.xvar1_gpl xdut.xcore.vbl settle start_servo
+xsv1gnl xdut.xcore.xvar1_gnl xdut.xcore.vbl settle start_servo
+xsv2gph xdut.xcore.xvar2_gph xdut.xcore.vbh settle start_servo
+xsv2gnh xdut.xcore.xvar2_gnh xdut.xcore.vbh settle start_servo
+xsv2gpl xdut.xcore.xvar2_gpl xdut.xcore.vbl settle start_servo
+xsv2gnl xdut.xcore.xvar2_gnl xdut.xcore.vbl settle start_servo
+xsg2p xdut.xcore.g2p vddm settle start_servo
+xsg2n xdut.xcore.g2n vddm settle start_servo
+xscpx xdut.xcore.xcouplep_sx xdut.xcore.vsw settle start_servo
+xscpy xdut.xcore.xcouplep_sy xdut.xcore.vsw settle start_servo
+xscnx xdut.xcore.xcouplen_sx xdut.xcore.vsw settle start_servo
+xscny xdut.xcore.xcouplen_sy xdut.xcore.vsw settle start_servo
+xsccpx xdut.xcore.xccp_sx xdut.xcore.vsw settle start_servo
+xsccpy xdut.xcore.xccp_sy xdut.xcore.vsw settle start_servo
+xsccnx xdut.xcore.xccn_sx xdut.xcore.vsw settle start_servo
+xsccny xdut.xcore.xccn_sy xdut.xcore.vsw settle start_servo
+xsbsp xdut.xcore.xbandsw_sp xdut.xcore.vsw settle start_servo
+xsbsn xdut.xcore.xbandsw_sn xdut.xcore.vsw settle start_servo
+
+* VARACTOR GATE KEEPERS
+* The start servos hand the varactor gates to the keepers at 12 ns. The swing still settles after
+* that, and a gate behind 1 Mohm conserves its charge for microseconds, so its mean would leave the
+* ladder as the varactor's capacitance changes with the swing. In oscillation ngspice's varactor
+* model also leaks a charge error of 10 to 50 nA into each gate, which a linear capacitor in its
+* place does not show and the device model has no gate current for. The keepers hold every varactor
+* gate's mean at its ladder node, where the 1 Mohm settles it, with 200 uS behind a 10 ns low-pass,
+* which is about 1 uS of susceptance at the carrier.
+vkeep keep 0 pwl(0 0 12n 0 12.1n 1)
+xkv1gph xdut.xcore.xvar1_gph xdut.xcore.vbh keep start_servo g=200u tau=10n
+xkv1gnh xdut.xcore.xvar1_gnh xdut.xcore.vbh keep start_servo g=200u tau=10n
+xkv1gpl xdut.xcore.xvar1_gpl xdut.xcore.vbl keep start_servo g=200u tau=10n
+xkv1gnl xdut.xcore.xvar1_gnl xdut.xcore.vbl keep start_servo g=200u tau=10n
+xkv2gph xdut.xcore.xvar2_gph xdut.xcore.vbh keep start_servo g=200u tau=10n
+xkv2gnh xdut.xcore.xvar2_gnh xdut.xcore.vbh keep start_servo g=200u tau=10n
+xkv2gpl xdut.xcore.xvar2_gpl xdut.xcore.vbl keep start_servo g=200u tau=10n
+xkv2gnl xdut.xcore.xvar2_gnl xdut.xcore.vbl keep start_servo g=200u tau=10n
+
 * SAVED NODES
 * Every terminal of the core's and buffer's devices, for the stress figure. The core is its flat
 * extraction, so its inner nets carry their cell instance as a prefix (xvar1_gph).
@@ -64,12 +119,30 @@ foreach band 0 1
     alterparam vt=$vtune
     reset
     * A 4 ps largest step keeps frequency within 0.1% of 2 ps steps, and the
-    * 14 ns stored from 16 ns on hold a settled tone (Bench notes, Tuning points).
-    tran 4p 30n 16n 4p
+    * 14 ns stored from 56 ns on hold a settled tone (Bench notes, Settled tuning points).
+    tran 4p 70n 56n 4p
     wrdata tune_{$band}_{$vtune}.txt all
     destroy all
   end
 end
+
+* SETTLE RUNS
+* One point per band runs on to 300 ns, so the post script can print the drift from the stored
+* window to the end. Both are the points that drifted most with the start holds in place.
+alterparam bandsel=0
+alterparam vt=0.6
+reset
+tran 4p 300n 56n 4p
+wrdata settle_0_0.6.txt outp outn xdut.t1p xdut.t1n
+destroy all
+alterparam bandsel=1
+alterparam vt=0.6
+reset
+tran 4p 300n 56n 4p
+wrdata settle_1_0.6.txt outp outn xdut.t1p xdut.t1n
+destroy all
+* END SETTLE RUNS
+
 rusage totalcputime
 .endc
 .end

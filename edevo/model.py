@@ -586,10 +586,14 @@ def transistor_sources(setup, carrier, workers):
         if name == "tail":
             sources[name] = (result.gain, tail_freq, tail_density)
             figure(f"{tag}_push_tail_mhz_ma", result.gain, 1e-9, 4)
+            density = pushing.density_at(tail_freq, tail_density, OFFSET_HZ)
+            figure(f"{tag}_tail_noise_pa_rthz", math.sqrt(density), 1e12, 2)
         else:
             frequency, density = gates[name]
             sources[name] = (result.gain, frequency, density)
             figure(f"{tag}_push_{name}_mhz_v", result.gain, 1e-6, 4)
+            density = pushing.density_at(frequency, density, OFFSET_HZ)
+            figure(f"{tag}_{name}_noise_nv_rthz", math.sqrt(density), 1e9, 2)
     return sources
 
 

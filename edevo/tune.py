@@ -7,12 +7,19 @@ from edevo.cli import elapsed_seconds, figure, run
 from edevo.measure import (FOLLOW_TOLERANCE, kvco_max, overlap_pct, peak_to_peak, swing, tone,
                            worst)
 from edevo.netlist import mos_devices, peak_stress
-from edevo.wave import label, point_file, read_run, run_folder
+from edevo.wave import MeasureError, label, point_file, read_run, run_folder
 
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 COLUMNS = ("time", "outp", "outn", "idd_ma", "xdut.t1p", "xdut.t1n", "xdut.t2p", "xdut.t2n",
            "vtune")
 STRESSED = ("xdut.xcore.", "xdut.xbuf.")
+
+# Long runs, one per band, at the points that drift most with the start holds in place
+SETTLE_POINTS = ((0, 0.6), (1, 0.6))
+SETTLE_COLUMNS = ("time", "outp", "outn", "xdut.t1p", "xdut.t1n")
+WINDOW_NS = (56.0, 70.0)  # stored window of every tuning point
+SETTLE_MIN_NS = 300.0
+EDGE_NS = 0.05  # a stored record may begin or end a few steps off its nominal time
 
 
 def measure_point(path, band, vtune, devices):
@@ -50,6 +57,50 @@ def measure_point(path, band, vtune, devices):
     return result
 
 
+def drift(wave, window_ns=WINDOW_NS, min_ns=SETTLE_MIN_NS):
+    """(frequency drift, swing drift) in percent from the window to the end of a long record.
+
+    The end window is as long as the first and closes the record. Both drifts are signed, so a
+    tone that falls in frequency after the window gives a negative figure.
+    """
+    t = wave["time"]
+    start, stop = (value * 1e-9 for value in window_ns)
+    if t[0] > start + EDGE_NS * 1e-9 or t[-1] < stop - EDGE_NS * 1e-9:
+        raise MeasureError(f"record covers {t[0] * 1e9:.1f} to {t[-1] * 1e9:.1f} ns, "
+                           f"not the window {window_ns[0]:g} to {window_ns[1]:g} ns")
+    if t[-1] * 1e9 < min_ns - EDGE_NS:
+        raise MeasureError(f"record ends at {t[-1] * 1e9:.1f} ns, a long run needs {min_ns:g} ns")
+
+    early = tone(t, wave["outp"], wave["outn"], start, stop)
+    late = tone(t, wave["outp"], wave["outn"], t[-1] - (stop - start))
+    return 100 * (late.freq_hz / early.freq_hz - 1), 100 * (late.vppd / early.vppd - 1)
+
+
+def measure_settle(path, band, vtune):
+    """Drifts of one long run; they are None, with the reason on stderr, when its final tone is
+    not the band's."""
+    wave = read_run(path, SETTLE_COLUMNS)
+    t = wave["time"]
+    result = {"freq_pct": None, "swing_pct": None, "end_hz": None, "simulated_ns": t[-1] * 1e9}
+    freq_pct, swing_pct = drift(wave)
+
+    last = t[-1] - (WINDOW_NS[1] - WINDOW_NS[0]) * 1e-9
+    end = tone(t, wave["outp"], wave["outn"], last)
+    low, high = bands.window(band, vtune)
+    if not low <= end.freq_hz <= high:
+        print(f"{path.name}: final output at {end.freq_hz / 1e9:.4f} GHz, outside "
+              f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz", file=sys.stderr)
+        return result
+    if band == 0:
+        tank1 = tone(t, wave["xdut.t1p"], wave["xdut.t1n"], last)
+        if abs(end.freq_hz / tank1.freq_hz - 1) > FOLLOW_TOLERANCE:
+            print(f"{path.name}: output at {end.freq_hz / 1e9:.4f} GHz does not follow tank 1 at "
+                  f"{tank1.freq_hz / 1e9:.4f} GHz", file=sys.stderr)
+            return result
+    result.update(freq_pct=freq_pct, swing_pct=swing_pct, end_hz=end.freq_hz)
+    return result
+
+
 def main(argv):
     folder = run_folder(argv)
     devices = [device for device in mos_devices(folder / "run.sp") if device.path.startswith(STRESSED)]
@@ -57,6 +108,8 @@ def main(argv):
     points = {(band, vtune): measure_point(point_file(folder, "tune", band, vtune), band, vtune,
                                            devices)
               for band in bands.NAMES for vtune in VTUNE}
+    settled = {(band, vtune): measure_settle(point_file(folder, "settle", band, vtune), band, vtune)
+               for band, vtune in SETTLE_POINTS}
 
     # EACH POINT
     for (band, vtune), point in sorted(points.items()):
@@ -94,10 +147,20 @@ def main(argv):
     figure("vtune_ripple_max_mv", worst([point["vtune_ripple"] for point in points.values()],
                                         pick=max), 1e3, 2)
 
+    # DRIFT OF THE LONG RUNS
+    for (band, vtune), point in sorted(settled.items()):
+        name = f"settle_{bands.NAMES[band]}"
+        figure(f"{name}_f_ghz", point["end_hz"], 1e-9, 5)
+        figure(f"{name}_drift_pct", point["freq_pct"], 1.0, 4)
+        figure(f"{name}_swing_drift_pct", point["swing_pct"], 1.0, 3)
+    drifts = [None if point["freq_pct"] is None else abs(point["freq_pct"])
+              for point in settled.values()]
+    figure("settle_drift_max_pct", worst(drifts, pick=max), 1.0, 4)
+
     # The unsaved start of each transient counts, so a record's length is its last time.
     elapsed = elapsed_seconds(folder / "run.log")
     if elapsed is not None:
-        simulated_ns = sum(point["simulated_ns"] for point in points.values())
+        simulated_ns = sum(point["simulated_ns"] for point in [*points.values(), *settled.values()])
         figure("tune_run_s_per_ns", elapsed / simulated_ns, 1.0, 4)
     return 0
 

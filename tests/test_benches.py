@@ -308,15 +308,16 @@ xm p n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 .ends core
 xdut vddm 0 vtune vco
 .control
-tran 2p 30n 16n 2p
+tran 4p 70n 56n 4p
 .endc
 .end
 """
 
 
-def tune_point(folder, band, vtune, ripple, freq=None):
-    # The deck stores 16 to 30 ns of each 30 ns transient.
-    t = grid(16e-9, 30e-9)
+def tune_point(folder, band, vtune, ripple, freq=None, stop_ns=None):
+    # The deck stores the bench's window of each tuning point, and the long runs go on to 300 ns.
+    start_ns, window_stop_ns = tune.WINDOW_NS
+    t = grid(start_ns * 1e-9, (stop_ns or window_stop_ns) * 1e-9)
     freq = bands.typical_hz(band, vtune) if freq is None else freq
     wave = 0.25 * 0.7 * np.sin(2 * np.pi * freq * t + 0.3)
     tank1 = 3 * wave if band == 0 else 0.02 * wave
@@ -328,11 +329,15 @@ def tune_point(folder, band, vtune, ripple, freq=None):
     })
 
 
-def tune_run(folder, ripples, elapsed_s=240.0):
+def tune_run(folder, ripples, elapsed_s=860.0):
     (folder / "run.sp").write_text(TUNE_DECK)
     (folder / "run.log").write_text(f"Total elapsed time (seconds) = {elapsed_s}\n")
     for (band, vtune), ripple in ripples.items():
         tune_point(folder, band, vtune, ripple)
+    for band, vtune in tune.SETTLE_POINTS:
+        tune_point(folder, band, vtune, 0.0, stop_ns=tune.SETTLE_MIN_NS)
+        (folder / f"tune_{band}_{vtune:g}.txt").rename(folder / f"settle_{band}_{vtune:g}.txt")
+        tune_point(folder, band, vtune, ripples[band, vtune])
 
 
 RIPPLES = {(band, vtune): 0.010 + 0.002 * k for band in (0, 1)
@@ -351,7 +356,7 @@ def test_tune_ripple_and_rate(tmp_path, run_post):
     assert figures["vtune_ripple_max_mv"] == pytest.approx(71.2, abs=0.05)
     assert figures["tune_high_1v6_f_ghz"] == pytest.approx(bands.TYPICAL_GHZ[1][-1], rel=1e-4)
     assert figures["vout_min_mvppd"] == pytest.approx(700, rel=5e-3)
-    # 16 points of 30 ns each in 240 s
+    # 16 points of 70 ns and two of 300 ns in 860 s
     assert figures["tune_run_s_per_ns"] == pytest.approx(0.5, rel=1e-6)
 
 

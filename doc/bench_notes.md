@@ -2,7 +2,7 @@
 
 ## Tuning points
 
-Every tuning point of the tune bench, and both points of the match bench, starts from a differential current pulse of 2 mA for 0.2 ns into each tank (ikick1 across t1p and t1n, ikick2 across t2p and t2n). The seeded thermal noise sources of the tanks stay beside the pulses. A point runs 30 ns with a 4 ps largest step and trapezoidal integration, and ngspice stores 16 to 30 ns. In the tune bench a 20 ohm switch also holds vtune on its source for the first 10 ns. The start-up and mode benches still start from noise alone, because their figures are start-up and settling times.
+Every tuning point of the tune bench, and both points of the match bench, starts from a differential current pulse of 2 mA for 0.2 ns into each tank (ikick1 across t1p and t1n, ikick2 across t2p and t2n). The seeded thermal noise sources of the tanks stay beside the pulses. A match point runs 30 ns with a 4 ps largest step and trapezoidal integration, and ngspice stores 16 to 30 ns. A tune point runs 70 ns and is stored from 56 ns, with its slow nodes held while it starts (Settled tuning points), and a 20 ohm switch also holds vtune on its source for the first 10 ns. The start-up and mode benches still start from noise alone, because their figures are start-up and settling times.
 
 A point is never started from an .ic on the tanks. That sets the operating point with the tanks off vdd and leaves each varactor gate node about 0.1 V off its bias for microseconds.
 
@@ -94,3 +94,93 @@ The start-up and mode benches start from noise and run 200 ns and 650 ns, and at
 
 At 4 ps the times lie within 1.6% of the 2 ps runs (most read shorter) and the frequencies up to 0.17% lower, and the benches run 2.7 to 2.8 times faster. Their rows have over 130 ns of margin against 200 ns, and the frequencies only place each tone in its band's window, so both benches now run at 4 ps.
 
+
+## Settled tuning points
+
+Every tuning point of the tune bench starts with the core's slow inner nodes at their settled mean. For the first 12 ns, while the swing grows from the kick, a bench servo holds each slow node at its own bias node. After 12 ns the servos draw no current, and weak keepers hold only the varactor gates' means at the ladder (below). Each point runs 70 ns at a 4 ps largest step and is measured over 56 to 70 ns. The point files that the model bench reads keep their names and columns.
+
+All figures in this section are from the extracted core. The bench figures come from `signoff sim signoff/vco.toml tune --corner CORNER`. The study runs are the deck that this command wrote for the corner, with every slow node saved and only the named points in the control block, run by `ngspice -b run.sp` beside signoff's header and start-up file. They are not part of the project.
+
+| Nodes | Held at | Own DC path |
+|---|---|---|
+| xvar1_gph, xvar1_gnh, xvar2_gph, xvar2_gnh | vbh | 1 Mohm |
+| xvar1_gpl, xvar1_gnl, xvar2_gpl, xvar2_gnl | vbl | 1 Mohm |
+| g2p, g2n | vdd (vddm) | 25 kohm |
+| xcouplep_sx, _sy, xcouplen_sx, _sy (Cx/Cy switch) | vsw | 50 kohm each |
+| xccp_sx, _sy, xccn_sx, _sy (Cc switch) | vsw | 50 kohm each |
+| xbandsw_sp, xbandsw_sn (Csw switch) | vsw | 50 kohm each |
+
+A node whose only DC path is its bias resistor settles where the resistor carries no mean current, so its mean is its bias node's voltage, and that is where the servo puts it. The switch that is on pumps its Cy side below its Cx side (about 0.09 V for the coupling switch at tt), but the pair's mean still settles at vsw. The servos hold that mean, and the channel, far stronger than the servo, sets the difference while the holds are on: in a study run at ss_cold the Cc switch nodes sat within 1.2 mV of their settled values from 4 to 12 ns.
+
+### The servo
+
+Each servo (start_servo in the deck) senses its node through a 1 ns low-pass and feeds 1 mS times (bias − mean) back into it, multiplied by a gate source that falls to zero at 12 ns. Its bias input is a node voltage, so it draws nothing from the ladder. At the carrier it is a small inductive load, which raised the frequency by 0.32 to 0.34% while the holds were on. The servos cost no measurable run time: 0.163 s per simulated ns against 0.161 before.
+
+We first tried a bench switch with a 1 µH inductor and 1 kohm in series (the same load at the carrier). Two of its five study runs, one of them at a 2 ps step, stopped at 7 to 8 ns with a time step too small, reported at a logic node. A servo with two 1 ns poles sized to each node was worse at ss_cold: it held core 2's gates poorly, the frequency wandered by 0.4% during the hold, and g2n was 13 mV low just after release (drift +0.157% against +0.110%). Releasing the servos over 10 to 16 ns in place of at 12 ns changed nothing (+0.112%).
+
+### Varactor gates in long runs
+
+In oscillation ngspice's model of the varactor leaks a charge error into its gate. One varactor of the high group (w = 130, l = 0.5, nf = 26) behind its MIM capacitor, driven at 3.087 GHz with 0.66 V from vdd and held at the ladder by 1 µH, drew a mean 15 to 17 nA at a 4 ps step, 26 to 70 nA at 1 ps and 7.5 nA with reltol 1e-5, while a linear 0.6 pF capacitor in its place drew under 1 nA. The device model has no gate current (igcmod and igbmod are 0), so the error is the simulator's and not the circuit's. The single-varactor deck used signoff's tt header. In the whole macro at tt, high band at 0.6 V, the gates walked away from the ladder at about 20 mV/µs after release, and gates held 40 mV above the ladder until 12 ns barely moved afterwards, with the frequency 0.66% lower. Over a long run this matters, so every run keeps each varactor gate's mean at its ladder node from 12 ns on, with the same servo at 200 µS behind a 10 ns low-pass (xkv1gph and so on, gated by keep), which is about 1 µS of susceptance at the carrier. That is also where the 1 Mohm settles the gate once the swing has settled, so the keepers stand in for microseconds of settling and the long runs repeat the tuning point exactly until its window ends.
+
+### Long runs
+
+One point per band, the low and high band at vtune 0.6 V, runs to 300 ns in the SETTLE RUNS block of the control section and writes settle_{band}_{vtune}.txt. In study runs at tt these two drifted more than the other points tried with the holds in place (the low band at 0.2 V by -0.013%, the high band at 1.0 V by +0.002%). The post script prints the drift from the stored window to the last 14 ns, signed, for frequency and swing, and the larger magnitude of the two frequency drifts as settle_drift_max_pct, which the project row tuning_settle holds at 0.05% or less.
+
+The window was chosen at ss_cold, where the low band settles slowest. There the frequency rises, and the swing falls, with a time constant of 30 to 35 ns that no bias node sets: core 1's tail node s1 rises 2.9 mV and the tail gate falls 3.5 mV from an early window to the end, with the Cc switch nodes up to 4 mV off and settling alongside. A study run of the low band's 0.2 V point at ss_cold drifted -0.062% (swing -2.1%) the same way. From `signoff sim signoff/vco.toml tune --corner ss_cold`, extracted core:
+
+| Stored window (ns) | Keepers from (ns) | settle_low_drift_pct | settle_high_drift_pct |
+|---|---|---|---|
+| 16 to 30 | 30 | +0.1104 | +0.0288 |
+| 36 to 50 | 12 | +0.0659 | +0.0076 |
+| 46 to 60 | 12 | +0.0471 | +0.0010 |
+| 56 to 70 | 12 | +0.0329 | -0.0007 |
+
+The bench stores 56 to 70 ns. From `signoff sim signoff/vco.toml tune --corner CORNER` with that window:
+
+| Corner | settle_low_drift_pct | settle_high_drift_pct | settle_low_swing_drift_pct | settle_high_swing_drift_pct |
+|---|---|---|---|---|
+| tt | -0.0001 | -0.0048 | -0.017 | -0.002 |
+| ss_cold | +0.0329 | -0.0007 | -0.193 | -0.079 |
+| ff_hot | +0.0018 | -0.0009 | -0.014 | -0.003 |
+
+Before the holds, study runs of the former deck at tt (every node saved, the points run to 300 ns) drifted -0.161% in frequency and -0.84% in swing at the high band's 0.6 V point, and -0.021% and -0.93% at the low band's 0.2 V point. With the holds and without keepers the high band still drifted -0.072%, nearly all of it the varactor charge error.
+
+### Effect on the tuning points
+
+The holds lower most frequencies, because without them the varactor gates of the running tank sat below the ladder in the window (10 to 14 mV at the high band's 0.6 V point in the study run). At tt, from `signoff sim signoff/vco.toml tune --corner tt` before the holds and with the holds and the 16 to 30 ns window (keepers in the long runs only), extracted core:
+
+| vtune (V) | Low band before (GHz) | Low band after (GHz) | High band before (GHz) | High band after (GHz) |
+|---|---|---|---|---|
+| 0.2 | 2.28074 | 2.27950 | 2.92966 | 2.92538 |
+| 0.4 | 2.38110 | 2.37663 | 2.99649 | 2.98954 |
+| 0.6 | 2.53667 | 2.53040 | 3.09653 | 3.08850 |
+| 0.8 | 2.71640 | 2.70851 | 3.21099 | 3.20337 |
+| 1.0 | 2.86190 | 2.85702 | 3.30743 | 3.30236 |
+| 1.2 | 2.96152 | 2.96048 | 3.37545 | 3.37279 |
+| 1.4 | 3.01239 | 3.01249 | 3.41825 | 3.41625 |
+| 1.6 | 3.02517 | 3.02533 | 3.43778 | 3.43507 |
+
+Core 2's gate bias is settled in the window, and its pair's largest drain-source peak in the high band at vtune 1.6 V fell from 1.791 V to 1.739 V at tt in that run. stress_max_v at tt is set elsewhere (1.8174 V before, 1.8172 V after, at the gate-drain of tail 1's gate pull-down, whose gate is the lb_off logic level).
+
+With the 56 to 70 ns window the band figures are:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f_low_ghz | 2.27908 | 2.35300 | 2.22773 |
+| f_high_ghz | 3.43519 | 3.51550 | 3.34579 |
+| overlap_pct | 3.440 | 2.239 | 4.810 |
+| kvco_max_ghz_v | 0.8925 | 0.9245 | 0.8231 |
+| vout_min_mvppd | 828.7 | 803.6 | 823.1 |
+| stress_max_v | 1.8170 | 1.8054 | 1.9023 |
+
+### Run time
+
+ngspice's elapsed time for the whole bench on one thread, from the run logs of the commands above (16 points and the two long runs):
+
+| Corner | 30 ns points, no holds (s) | 70 ns points with holds (s) | s per simulated ns |
+|---|---|---|---|
+| tt | 77.3 | 276.5 | 0.161 |
+| ss_cold | | 273.3 | 0.159 |
+| ff_hot | | 275.0 | 0.160 |
+
+The servos and keepers cost no measurable run time. The model bench runs the same sixteen points without the long runs, beside its own decks.

@@ -59,3 +59,8 @@ The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gat
 - The first extraction of the drawn core moved core 1's band down by 4.8% and core 2's by 7.0%, so the high band's top fell to about 3.2 GHz at tt and core 2's loop gain to 1.90 at ff_hot and 1.75 at ss and fs at 1.71 V and 85 C. The varactor gate nodes sit over the varactor rows and carry about 88 fF each, which raises the varactors' smallest capacitance. We removed most of the fixed tank MIMs, moved the split between the bands up (array 1 from 52 to 58 units, array 2 from 38 to 26), and shortened L1 to 3.8 nH and L2 to 3.1 nH.
 - With tail 2 at 4.2 mA, core 2's drain-source peak read 1.947 V at ss_cold at the top of the high band in the 30 ns tuning points. Part of that is core 2's gate bias still settling through its 50 kohm feed (about 95 ns with Cy), which the short points read high. The feed went to 25 kohm and tail 2 to 4.0 mA, which gives 1.888 V there.
 
+- The model's phase noise read about -90 dBc/Hz, because it multiplied the whole Leeson term by (1 + f_c/Δf) with the pair's own flicker corner (about 400 MHz). Leeson's f_c is the phase noise's 1/f³ corner, not a device's. The model now counts each slow source as FM, K²·S(Δf)/(2·Δf²), with K measured in transients and S from `.noise` at the offset (model notes). That showed the real problem, the tail current's flicker FM. The old model put it 35 dB lower at 3.125 GHz and tt, because it took an analytic df/dI (2.4 MHz/mA against 20.4 MHz/mA measured) and only the tail devices' own noise, without the reference diode's.
+- The model's frequency missed the transistors by up to 2.13%, because the coupling switches turn off near the top of each cycle and clip core 2's gate drive, which a bias-point tank cannot show. The model now solves each point from the forced tank's fundamental admittance, and the error is under 0.7% at the three corners.
+- The tuning points were measured before their slow nodes had settled, and run to 240 ns they fell by up to 0.13% in frequency. Bench servos now hold every slow node at its bias for the first 12 ns, keepers hold the varactor gates' means at the ladder after that, and the window moved to 56 to 70 ns (bench notes, Settled tuning points).
+- In oscillation ngspice's varactor model leaks a charge error of 10 to 70 nA into its gate, which a linear capacitor does not, and behind 1 Mohm it walks the gates about 20 mV/µs off the ladder in a long run. The tune bench's keepers hold the gates' means where the 1 Mohm settles them.
+- At ss_cold the low band's frequency still rose by 0.110% after a 16 to 30 ns window, and by 0.047% after 46 to 60 ns, with a time constant of 30 to 35 ns that no held node sets (core 1's tail node and tail gate move by about 3 mV). The window moved to 56 to 70 ns.

@@ -1,86 +1,93 @@
 # Model notes
 
-The model (`edevo/model.py`) estimates the oscillator's frequency against vtune, its Kvco and its phase noise at 1 MHz from small-signal runs of the extracted core. It runs as the command bench `model` of `signoff/vco.toml` at every corner. signoff hands it the corner's models (`$SIGNOFF_HEADER`) and the cells as they are simulated (`$SIGNOFF_NETLIST`: the core from its merged extraction, the inductors, buffer and logic from their schematics), and the model writes and runs its own decks in the run folder. Every figure it prints is an estimate.
+The model (`edevo/model.py`) estimates the oscillator's frequency and amplitude against vtune, its Kvco and its phase noise against offset from runs of the extracted core. It runs as the command bench `model` of `signoff/vco.toml` at every corner. signoff hands it the corner's models (`$SIGNOFF_HEADER`) and the cells as they are simulated (`$SIGNOFF_NETLIST`: the core from its merged extraction, the inductors, buffer and logic from their schematics), and the model writes and runs its own decks in the run folder. Every figure it prints is an estimate.
 
-## Equations
+## Frequency and amplitude
 
-Tank. Each band's tank is probed with a differential AC current at the bias point, with the whole macro, bench fixture and divider load in place. The AC run is linear, so the oscillation is stopped by construction. The ideal part of the inductor (its L with the series resistance that `vco_ind` writes, Q of 10 at 3 GHz) is subtracted from the tank admittance, and the rest gives the tank capacitance C = Im(Y)/ω, which includes the inductor's own capacitance. The sweep covers vtune from -0.3 to 2.1 V and 1.8 to 4.2 GHz, so that the describing function below can reach past the tuning range.
+The model solves each tuning point from the core's fundamental admittance at the oscillation amplitude (`edevo/large_signal.py`).
 
-- Each varactor group's share comes from a second sweep with that group's two gate nodes lifted by about 20 mV (20 nA into each 1 Mohm node). Its slope, integrated over vtune, is the group's capacitance against its own voltage.
-- The tails-off runs short the reference input through 1 ohm, as the loop-gain bench does, which turns every tail and the buffer's current sinks off. They give the passive tank loss and capacitance, and the ratio k of each gate node's swing to the tank's.
+- A deck forces a differential sinusoid of peak A and frequency f across the oscillating tank (t1p to t1n in the low band, t2p to t2n in the high band) with an ideal voltage source. The macro's own inductors stay in place, so the common mode is set by the centre tap and the source sees the inductor exactly as the transistors do. In the low band tank 2 keeps its inductor and follows core 2's drive.
+- The fundamental of the source's current over six whole cycles gives Y1 = I1/V1 of everything across the tank, inductor included. The oscillation sits where Y1 = 0. The real part sets the amplitude and the imaginary part the frequency.
+- A·Re(Y1) and f·Im(Y1) are fitted as planes in A and f² from three forced runs, which is exact for a limiting pair and an LC tank, and the root is taken. A point needs two to four such steps (one ngspice call of three 8 to 9 ns transients each).
+- Every floating node is brought to its settled mean before the window. A node whose only DC path is its bias resistor (the varactor gates, core 2's gates, the switch nodes of an open switch) settles where that resistor carries no mean current, so a filtered servo holds its mean on its bias node for the first 5 ns and then lets go. A conducting switch rectifies the swing between its two nodes, so only their common mode is servoed and the channel sets their difference. In the high band at tt and vtune 1.0 V the coupling switch holds its Cy side 0.11 V under its Cx side within 3 ns, and the difference stays within 2 mV for 11 ns after the servo lets go.
+- The logic and the fixture's drivers are replaced by DC levels of the mode table in this deck only, which halves its run time. The forced source shorts the tank's harmonics, so their second-order frequency shift is left out.
 
-Large signal. Three steps take the bias-point tank to the oscillating one.
+The bias-point tank of the earlier model is kept as the fine-grid curve between the tuning points. Each band's tank is probed with a differential AC current at the bias point, and the tank capacitance with the varactors' describing function and the pair's compression gives a frequency every 50 mV. That curve is scaled by the ratio of the large-signal solves to it, interpolated between the eight tuning points, and gives Kvco and the vtune of each carrier. The large-signal solve is then run at that vtune once more.
 
-- The pair's admittance compresses until its conductance cancels the tank loss, and its susceptance is taken to compress by the same factor: C = C_off + s·(C_on − C_off) with s = G_p / (G_off − G_on).
-- Each varactor group is replaced by its describing-function average C_eff = (1/π)∫C(V0 + a·cos θ)·sin²θ dθ, with the gate swing a = k·A/2.
-- The amplitude is A = (2/π)·I_tail·R_p (differential peak), limited at 2·(vdd − V_s). I_tail is the tail current at the bias point, and R_p is the tails-off loss with the varactor estimate below.
+## Phase noise
 
-The frequency f = 1/(2π·√(L·C_eff)) is solved with C_eff taken at f itself. Kvco is the slope between adjacent tuning points.
+The estimate at the carrier (2.5 GHz in the low band with core 1 running, 3.125 GHz in the high band with core 2 running) is the power sum of Leeson's white term and the FM of every slow noise source.
 
-Varactor loss. The kit's varactor has no gate or channel resistance, so the model adds 120 ohm per finger (as in the loop-gain bench) in series with each group's branch. With the branch capacitance Cs·(1 − k), where Cs is the group's four MIM squares at 2 fF/um², each group adds (ω·Cs·(1 − k))²·R_finger/N/2 of differential conductance.
+White term. L_w(Δf) = 10·log10[(2·F·k·T/P_sig)·(1 + (f0/(2·Q_L·Δf))²)].
 
-Phase noise. The model evaluates L(Δf) = 10·log10[(2·F·k·T/P_sig)·(1 + (f0/(2·Q_L·Δf))²)·(1 + f_c/Δf)] at the vtune where the model's band reaches the carrier (2.5 GHz in the low band, 3.125 GHz in the high band).
+- Q_L = 2π·f0·C·R_p, with R_p the lumped tank loss of the tails-off AC runs plus the estimated varactor series resistance (120 ohm per finger, the same as the loop-gain bench) and C the large-signal tank capacitance.
+- P_sig = A²/(2·R_p), with A the differential peak from the large-signal solve.
+- F = 1 + S_active/(4kT/R_p), where S_active is the noise of the running core's pair and tail devices at f0, referred to a current across the tank, from `.noise` at the bias point. The row uses this F, because the specification asks for a noise factor from `.noise` at the bias point.
+- Beside it the bench prints F with the pair's share scaled by the model's own compression s = G_loss/G_pair (about 0.32), which is how much of the pair's small-signal conductance is left in steady oscillation, and the white term that this F gives (`*_white_compressed_dbc`). It lies 3.5 to 3.9 dB under the row's white term.
 
-- Q_L = 2π·f0·C_eff·R_p, and P_sig = A²/(2·R_p).
-- F = 1 + S_active/(4kT/R_p). S_active is the noise of the core's pair and tail devices at f0, referred to a differential current at the tank, from `.noise` at the bias point.
-- f_c is the pair's and tail's flicker corner from the same run: f0 times the ratio of their 1/f noise to their thermal noise at f0.
-- Every varactor gate node adds K_i²·S_v,i/(2·Δf²). K_i is half of its group's large-signal slope turned into frequency, and S_v,i is `.noise` at that node.
-- The tail adds (df/dI)²·S_I/(2·Δf²), where df/dI is the model's own slope of frequency against tail current (through the amplitude and C_eff) and S_I the tail devices' noise at the tail node, referred to a current.
-- The tuning input's sensitivity is printed as the phase noise that 1 nV/rtHz on vtune gives at 1 MHz (Kvco²·Sv/(2·fm²)). The estimate itself takes the tuning source as noiseless.
+FM terms. A slow source n moves the frequency quasi-statically, so its phase noise is L_n(Δf) = K_n²·S_n(Δf)/(2·Δf²) (`edevo/pushing.py`). There is no (1 + f_c/Δf) factor. Leeson's f_c is the phase noise's own 1/f³ corner and not a device's flicker corner. For each device of a symmetric pair it lies far below the device's own corner (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", IEEE JSSC 1998), so low-frequency noise is counted where it acts, as FM.
 
-The model also runs the tune bench's sixteen tuning transients on the extracted core and prints `freq_error_pct`, its largest frequency error against them.
+| Source | K_n | S_n |
+|---|---|---|
+| running tail current | df/dI from a DC current across the tail (tail node to vss), ±20 µA | the tail device's whole drain current in circuit (reference diode, mirror, vbn filter and gate switches included), `.noise` through a 0 V meter in its drain |
+| each pair device's gate | df/dV from a DC source in series with that gate, ±10 mV | a copy of the device held at its in-circuit bias by ideal sources, drain-current noise over gm² |
+| each varactor gate node | half the large-signal dC/dV of its group, turned into frequency | `.noise` at the node |
 
-The model leaves out the pair's triode region at the troughs, which `.noise` at the bias point cannot see, as well as the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise. The varactor loss is an estimate and is not extracted. The command log lists the same.
+- K_n of the transistors comes from a pair of transients of the extracted macro at the carrier's vtune (120 ns at a 4 ps largest step, the tune bench's kick and seeded noise, frequency over 80 to 120 ns). Every probe is in the netlist of both runs and only the stepped one is nonzero, so the matrix and the seeded noise are the same and slow drift cancels in f+ − f−. Rising and falling zero crossings are timed apart and their frequencies averaged, because a gate offset moves them in opposite directions.
+- S_n is read at Δf itself by log-log interpolation inside a `.noise` sweep from 1 kHz to 100 MHz, never extrapolated. The kit's nfet_01v8 flicker slope is EF = 0.84, not 1.
+- The 1/f³ corner is the offset where the FM sum falls to the white term, found on a grid of 40 points a decade.
+- The bench writes every term against offset from 10 kHz to 10 MHz (`model_noise_2g5.csv`, `model_noise_3g125.csv`), which the datasheet plots.
+
+Linearity of the pushing was checked once at tt in the high band at vtune 0.5809 V with the module's own command (`python3 -m edevo.pushing 1 0.5809` with larger steps). The tail gave −14.31 MHz/mA at ±20 µA and −14.71 MHz/mA at ±40 µA, and gate g2p −38.95 MHz/V at ±10 mV and −39.38 MHz/V at ±20 mV. The smaller steps lie within about 1% of the slope taken to zero step. Rising-edge and falling-edge estimates of the same K agree within 0.015 MHz/V and 0.01 MHz/mA, under 1 kHz of frequency. K settles late: the tail's K read −14.01 MHz/mA over 20 to 40 ns and −14.31 MHz/mA from 60 ns on, and a gate's K was still moving by about 0.2% at 120 ns, so the window starts at 80 ns.
+
+The tuning input's sensitivity is printed as the phase noise that 1 nV/rtHz on vtune gives at 1 MHz through the static Kvco. The estimate takes the tuning source as noiseless.
+
+The model leaves out, and the command log lists: the pair's cyclostationary weighting (its white noise enters through F at the bias point and its flicker noise as a quasi-static gate offset), core 2's tail and pair noise in the low band, where core 2 amplifies but does not set the frequency, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise and its conversion. The varactor loss is an estimate and is not extracted.
 
 ## Results
 
-These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit 4f66a2f, with the core from its extraction.
+These figures come from `signoff sim signoff/vco.toml model --corner CORNER` at tt, ss_cold and ff_hot, run on commit 320edbe with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vtune at 2.5 GHz (V) | 0.587 | 0.459 | 0.712 |
-| loaded Q at 2.5 GHz | 6.88 | 6.67 | 6.99 |
-| noise factor F at 2.5 GHz | 6.04 | 6.30 | 5.75 |
-| pair and tail flicker corner at 2.5 GHz (MHz) | 456 | 585 | 424 |
-| Leeson without the flicker factor, 2.5 GHz (dBc/Hz) | -116.8 | -117.1 | -116.5 |
-| gate FM, eight nodes, 2.5 GHz (dBc/Hz) | -119.0 | -119.1 | -119.0 |
-| tail FM, 2.5 GHz (dBc/Hz) | -186.0 | -145.1 | -141.0 |
-| pn_2g5_dbc, with the flicker factor (dBc/Hz) | -90.2 | -89.5 | -90.2 |
-| vtune at 3.125 GHz (V) | 0.581 | 0.417 | 0.776 |
-| loaded Q at 3.125 GHz | 7.63 | 7.30 | 7.74 |
-| noise factor F at 3.125 GHz | 7.51 | 7.65 | 7.27 |
-| Leeson without the flicker factor, 3.125 GHz (dBc/Hz) | -117.8 | -118.1 | -117.5 |
-| gate FM, 3.125 GHz (dBc/Hz) | -116.8 | -116.9 | -116.7 |
-| tail FM, 3.125 GHz (dBc/Hz) | -132.7 | -123.7 | -129.0 |
-| pn_3g125_dbc, with the flicker factor (dBc/Hz) | -90.5 | -89.9 | -90.4 |
-| 1 nV/rtHz on vtune at 3.125 GHz (dBc/Hz) | -127.6 | -128.5 | -128.3 |
-| freq_error_pct | 1.317 | 2.127 | 1.906 |
+| 2.5 GHz: vtune (V) | 0.566 | 0.423 | 0.703 |
+| amplitude (mV, differential peak) | 1081 | 1157 | 1044 |
+| loaded Q | 6.95 | 6.76 | 7.03 |
+| F at the bias point, compressed | 6.02, 2.61 | 6.28, 2.61 | 5.75, 2.59 |
+| white term | -119.46 | -120.87 | -118.61 |
+| tail pushing (MHz/mA) | -6.42 | -0.50 | -12.07 |
+| tail current FM | -110.32 | -131.22 | -105.32 |
+| pair gates FM, both | -124.77 | -126.53 | -123.38 |
+| varactor gates FM, eight nodes | -120.02 | -120.74 | -119.64 |
+| 1/f³ corner (MHz) | 12.5 | 1.2 | 23.9 |
+| pn_2g5_dbc | -109.30 | -117.08 | -104.91 |
+| 3.125 GHz: vtune (V) | 0.676 | 0.478 | 0.901 |
+| amplitude (mV, differential peak) | 1324 | 1247 | 1322 |
+| loaded Q | 7.48 | 7.20 | 7.54 |
+| F at the bias point, compressed | 7.60, 3.13 | 7.71, 3.25 | 7.37, 3.12 |
+| white term | -118.31 | -118.71 | -117.66 |
+| tail pushing (MHz/mA) | -20.37 | -3.17 | -33.67 |
+| pair gate pushing (MHz/V) | -38.1, -41.9 | -10.9, -13.6 | -60.0, -60.5 |
+| tail current FM | -97.83 | -112.78 | -93.95 |
+| pair gates FM, both | -126.03 | -136.83 | -121.85 |
+| varactor gates FM, eight nodes | -116.91 | -116.82 | -117.20 |
+| 1/f³ corner (MHz) | 83.7 | 6.4 | above 100 |
+| pn_3g125_dbc | -97.73 | -110.59 | -93.90 |
 
-Without the flicker factor the estimate is about -114.7 dBc/Hz at 2.5 GHz and -114.2 dBc/Hz at 3.125 GHz at tt. Those figures are the white Leeson term and the gate and tail FM terms summed.
+The tail current's flicker noise sets both rows. At 3.125 GHz its FM term lies 20 to 24 dB over the white term at tt and ff_hot, and the 1/f³ corner moves out to tens of MHz. The pushing varies widely over the corners, from −3.2 MHz/mA at ss_cold to −33.7 MHz/mA at ff_hot in the high band, so ss_cold meets both rows while ff_hot misses both. phase_noise_2g5 is met at tt and ss_cold and missed at ff_hot by 3.1 dB, and phase_noise_3g125 is missed at tt by 10.3 dB and at ff_hot by 14.1 dB. The circuit needs a mirror bias filtered far below 1 MHz and quieter tails. Both rows stay in the pending list with these figures.
 
-## The flicker factor
-
-The pair is 64/0.15 um per side, and in the kit's models its 1/f noise equals its thermal noise at about 400 MHz at the bias point (the tail, at L = 0.5 um, at about 30 MHz). In the model's formula that flicker corner multiplies the whole Leeson term by 1 + f_c/Δf, which is about 400 at 1 MHz, so both phase-noise rows miss -108 dBc/Hz by about 18 dB. The factor assumes that every device's 1/f noise reaches the phase in full. In a symmetric cross-coupled pair most of it is converted only through asymmetry and through the varactors' AM-to-PM conversion, so the factor is a bound and not a prediction. We keep it as the rows' figure, because it is the formula the model was specified with, and print the estimate without it beside it (`*_pn_without_flicker_factor_dbc`). Three longer pairs were tried as a check of the device alone, each at the same W/L and 1.5 mA (a diode-connected nfet_01v8 with 16 fingers, `.noise` of its drain current at tt):
-
-| Pair L (um) | W (um) | flicker corner (MHz) | 1 + f_c/1 MHz (dB) |
-|---|---|---|---|
-| 0.15 (as built) | 64 | 245 | 23.9 |
-| 0.3 | 128 | 43.8 | 16.5 |
-| 0.5 | 213 | 17.4 | 12.6 |
-| 1.0 | 427 | 3.6 | 6.6 |
-
-Even the 1 um pair would leave the estimate near -107.6 dBc/Hz at 3.125 GHz with today's Q and F, and its gate capacitance alone (about 2.5 pF per device) is three times the whole high-band tank, so the high band could not reach 3.25 GHz. Under this formula the rows are out of reach for a cross-coupled pair in this kit. The rows stay open in the pending list.
+The pair's gates add little. Both gates together give -121.9 to -136.8 dBc/Hz, and in the low band the gate on t1n pushes about 32% harder than the one on t1p at every corner. Tank 1's extracted wiring is not symmetric (t1p and t1n carry 441 and 487 fF to the rest of the core), which is a likely cause but was not checked.
 
 ## Agreement with the transistors
 
-The model's frequency must lie within 1.5% of the tuning transients at every point. Three versions of the large-signal step were tried on the same runs.
+The model's frequency must lie within 1.5% of the transistors' at every corner and tuning point. The bench runs the tune bench's sixteen tuning transients beside its own runs and prints `freq_error_pct`, the largest error. In the runs above, against the 30 ns tuning points of the tune bench as it stood, the error was at most 0.47% at tt, 0.61% at ss_cold and 0.32% at ff_hot. The settled tuning points and their figures are in the bench notes and the README.
+
+Attempts at the agreement, recorded as they were made:
 
 1. Bias-point capacitance alone gave errors up to -4.3% (tt, high band at 1.6 V), because the pair's capacitance at the bias point is larger than in oscillation.
-2. With the varactors' describing function and the pair's compression, the largest errors are 1.32% at tt, 2.13% at ss_cold (low band at 0.2 V, model low) and 1.91% at ff_hot (high band at 1.0 V, model high). This is the model as built.
-3. The transistors' own tank amplitude in place of the model's (a check, not a model) still left 1.84% at ff_hot in the high band. A quasi-static sweep of the coupling switch's channel voltage moved the high band further from the transistors. So the amplitude estimate is not the main error. Turning off only the oscillating pair (its source node pulled to vdd), so that the other core and the buffer keep their bias in the tails-off runs, gave up to 2.54% at ff_hot, and the model keeps the loop-gain bench's definition.
-
-In the high band core 2's gates are driven through Cx, the coupling switch and Cy. The tuning transients show the switch's nodes swinging from 0.02 to 1.29 V (Cx side) and 0.02 to 0.95 V (Cy side) at tt, so the switch turns off near the top of each cycle and clips the gate drive. The low band has the same kind of switch in series with Cc, between tank 1 and core 2's gates. Lifting that switch's channel by 0.27 V (2 uA into each of its nodes through their 50 kohm) takes 0.030 pF off tank 1 at vtune 1.6 V and tt, and turning it fully off about 0.07 pF, while the tuning transients show its nodes swinging up to 0.99 V at vtune 0.2 V. The high-band switch also pumps its Cy side down (a mean of 0.557 V against 0.657 V on the Cx side at tt, vtune 0.8 V), so its state in oscillation is neither the bias point nor a quasi-static swing about it. A model built from the bias point cannot see that, and the row stays open in the pending list with its figures.
+2. The varactors' describing function and the pair's compression gave 1.32% at tt, 2.13% at ss_cold (low band at 0.2 V, model low) and 1.91% at ff_hot (high band at 1.0 V, model high). The transistors' own amplitude in place of the model's still left 1.84%, and quasi-static sweeps of the coupling switch made it worse. The coupling switches turn off near the top of each cycle and clip core 2's gate drive, which no bias-point model can see.
+3. The forced large-signal solve above gives the results in this section. At tt the model's amplitude lies within 2.4% of the transistors' tank swing at every point. The low band's amplitude was 25 to 36% low in attempt 2.
 
 ## Planted gate-resistor fault
 
-The fault `gate_resistor_100k` draws and netlists every varactor gate resistor at 100 um (about 100 kohm). The fault check catches it through the varactor_gate_noise row, which read 24.8 nV/rtHz against 10 at tt in a patched copy (`signoff sim signoff/vco.toml varactor_noise --corner tt`). The same copy's model run at tt moved the gate FM term at 3.125 GHz from -116.8 to -105.9 dBc/Hz and at 2.5 GHz from -119.0 to -107.4 dBc/Hz, and the estimate without the flicker factor to -105.6 dBc/Hz at 3.125 GHz. The phase-noise rows cannot catch it while the flicker factor keeps them failing, so the fault names the noise row.
+The fault `gate_resistor_100k` draws and netlists every varactor gate resistor at 100 um (about 100 kohm). The fault check catches it through the varactor_gate_noise row, which read 24.8 nV/rtHz against 10 at tt in a patched copy (`signoff sim signoff/vco.toml varactor_noise --corner tt`). With the earlier model the same copy moved the gate FM term at 3.125 GHz from -116.8 to -105.9 dBc/Hz. The phase-noise rows cannot catch it while the tail term keeps them failing, so the fault names the noise row.
