@@ -46,15 +46,15 @@ The model leaves out, and the command log lists: the pair's cyclostationary weig
 
 ## Results
 
-These figures come from `signoff sim signoff/vco.toml model --corner CORNER` at tt, ss_cold and ff_hot, run on commit 320edbe with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
+These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit cd6194c, at tt, ss_cold and ff_hot, with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 2.5 GHz: vtune (V) | 0.566 | 0.423 | 0.703 |
-| amplitude (mV, differential peak) | 1081 | 1157 | 1044 |
+| amplitude (mV, differential peak) | 1080 | 1157 | 1044 |
 | loaded Q | 6.95 | 6.76 | 7.03 |
 | F at the bias point, compressed | 6.02, 2.61 | 6.28, 2.61 | 5.75, 2.59 |
-| white term | -119.46 | -120.87 | -118.61 |
+| white term | -119.46 | -120.86 | -118.61 |
 | tail pushing (MHz/mA) | -6.42 | -0.50 | -12.07 |
 | tail current FM | -110.32 | -131.22 | -105.32 |
 | pair gates FM, both | -124.77 | -126.53 | -123.38 |
@@ -80,7 +80,7 @@ The pair's gates add little. Both gates together give -121.9 to -136.8 dBc/Hz, a
 
 ## Agreement with the transistors
 
-The model's frequency must lie within 1.5% of the transistors' at every corner and tuning point. The bench runs the tune bench's sixteen tuning transients beside its own runs and prints `freq_error_pct`, the largest error. In the runs above, against the 30 ns tuning points of the tune bench as it stood, the error was at most 0.47% at tt, 0.61% at ss_cold and 0.32% at ff_hot. The settled tuning points and their figures are in the bench notes and the README.
+The model's frequency must lie within 1.5% of the transistors' at every corner and tuning point. The bench runs the tune bench's sixteen settled tuning points (70 ns each, measured over 56 to 70 ns, bench notes) beside its own runs and prints `freq_error_pct`, the largest error. In the run above it is 0.233% at tt (high band at 0.8 V), 0.401% at ss_cold (low band at 1.0 V) and 0.113% at ff_hot (high band at 0.8 V), and the model reads low at most points. Against the 30 ns points of the former tune bench, whose slow nodes had not settled, the same model read up to 0.47% at tt, 0.61% at ss_cold and 0.32% at ff_hot (`signoff sim signoff/vco.toml model --corner CORNER` on the model of commit 320edbe).
 
 Attempts at the agreement, recorded as they were made:
 
