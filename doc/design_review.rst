@@ -29,7 +29,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - output row
      - Csw switched in the low band
      - vout_min_mvppd at vtune 0.2 V in the low band, every corner, and the match bench
-     - output row met at every corner (826 mVppd at worst, low band at vtune 0.2 V); the match bench gives 826.8 to 860.6 mVppd over its 8 samples at tt
+     - output row met at every corner (803.6 mVppd at worst, ss_cold, low band at vtune 0.2 V); the match bench gives 826.8 to 860.6 mVppd over its 8 samples at tt
    * - 4
      - one varactor group gives Kvco over 1.2 GHz/V
      - Kvco row
@@ -47,13 +47,13 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - margin
      - per-edge Rp, tail filter, F from .noise
      - model bench pn rows at the three corners (pn_2g5_dbc, pn_3g125_dbc), stretch row printed
-     - the model gives a loaded Q of 6.7 to 7.0 at 2.5 GHz and 7.3 to 7.7 at 3.125 GHz, and F of 5.8 to 7.6 from .noise. Without the flicker factor the estimate is about -114.7 and -114.2 dBc/Hz at tt. With Leeson's (1 + f_c/df) factor and the pair's own flicker corner (about 400 MHz in the kit's models) it is -89.5 to -90.5 dBc/Hz, so both rows and the stretch row are missed and open in the pending list (model notes)
+     - the model gives a loaded Q of 6.8 to 7.0 at 2.5 GHz and 7.2 to 7.5 at 3.125 GHz, and F of 5.7 to 7.7 from .noise at the bias point; the white term is -117.7 to -120.9 dBc/Hz. The rows are set by the tail current's FM (faults 19 and 20): pn_2g5_dbc -109.3, -117.1, -104.9 and pn_3g125_dbc -97.7, -110.6, -93.9 dBc/Hz at tt, ss_cold and ff_hot, so phase_noise_2g5 is missed at ff_hot and phase_noise_3g125 at tt and ff_hot, open in the pending list (model notes)
    * - 7
      - Leeson's formula misses FM noise of the tuning path and bias resistors
      - hides a phase-noise miss
      - bias resistors of 1 Mohm, FM term in the model
      - the model bench prints each gate node's FM term and their sum; tests/test_model.py checks the FM formula with 100 kohm on 4.4 pF at 0.22 GHz/V (-113.3 dBc/Hz for one node, -107.3 for four)
-     - gate FM -119.0 dBc/Hz at 2.5 GHz and -116.8 dBc/Hz at 3.125 GHz at tt (model); the model states that the tuning source is taken as noiseless and prints the tuning input's sensitivity (about -128 dBc/Hz at 3.125 GHz for 1 nV/rtHz)
+     - gate FM -120.0 dBc/Hz at 2.5 GHz and -116.9 dBc/Hz at 3.125 GHz at tt (model); the model states that the tuning source is taken as noiseless and prints the tuning input's sensitivity (about -128 dBc/Hz at 3.125 GHz for 1 nV/rtHz)
    * - 8
      - start-up and mode benches pass an oscillator that never starts
      - hides a dead circuit
@@ -71,7 +71,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - CI time
      - both in the tally, rate measured first
      - rate and CI wall time in the README
-     - the tune bench runs at about 0.27 s per simulated ns with the extracted core, after each tuning point was shortened to 30 ns at a 4 ps largest step (bench notes); signoff run of vco.toml took 9 minutes for the benches and 5.3 minutes for the fault on 8 cores (README)
+     - the tune bench runs at about 0.16 s per simulated ns with the extracted core (bench notes); .ci/run in a clean clone took 648 s on 8 cores, of which signoff run of vco.toml spent 478 s on the benches and 99 s on the three faults (README)
    * - 11
      - corner reasons left out junction and oxide shifts
      - untested corner
@@ -89,7 +89,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - phase-noise row
      - each varactor gate resistor 1 Mohm, bias ladder left on when en is 0, FM noise in the model
      - varactor_gate_noise row (.noise of a gate node), the model's FM term, the startup bench
-     - 9.6 to 9.8 nV/rtHz at 1 MHz with array 2 as built; the model's FM term of the four nodes of array 2 is -116.7 to -116.9 dBc/Hz at 3.125 GHz at the three corners (model notes); start-up met at every corner with the ladder always on. The planted fault gate_resistor_100k (100 kohm) is caught by the noise row and moves the model's gate FM term to -105.9 dBc/Hz
+     - 9.6 to 9.8 nV/rtHz at 1 MHz with array 2 as built; the model's FM term of the varactor gate nodes is -116.8 to -117.2 dBc/Hz at 3.125 GHz at the three corners (model notes); start-up met at every corner with the ladder always on. The planted fault gate_resistor_100k (100 kohm) is caught by the noise row and, with the earlier model, moved the model's gate FM term to -105.9 dBc/Hz
    * - third review, 14
      - core 2's loop gain at the bottom of the high band is only 1.2 to 1.4, and the high band does not start at ff_hot with 30% less tail current
      - start-up margin
@@ -107,22 +107,52 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - band coverage
      - vco_ind carries port-to-substrate and across-winding capacitance scaled from the kit's spirals; the fixed tank MIMs shrank and the arrays grew
      - tune bench at every corner; inductor test (tests/test_inductor.py)
-     - f_high_ghz 3.438 (tt), 3.517 (ss_cold), 3.348 (ff_hot) GHz on the extracted core with the inductor capacitance in; the bands were re-centred on the extraction (design notes)
+     - f_high_ghz 3.435 (tt), 3.516 (ss_cold), 3.346 (ff_hot) GHz on the extracted core with the inductor capacitance in; the bands were re-centred on the extraction (design notes)
    * - third review, 17
      - vtune carries 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm
      - frequency and Kvco error, FM sidebands
      - 20 pF of MIM on vtune inside the core
      - tune bench prints the vtune ripple at every point (vtune_ripple_max_mv)
-     - at most 14.0 (tt), 15.1 (ss_cold) and 13.9 (ff_hot) mVpp, extracted core
+     - at most 14.0 (tt), 14.0 (ss_cold) and 13.8 (ff_hot) mVpp, extracted core
    * - third review, 18
      - the coupling switch's gate-drain voltage reaches 1.946 V at ff, 1.89 V and -40 C
      - device limit
      - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
      - stress_max_v at the CI corners and at every crossing
-     - 1.817 (tt), 1.894 (ss_cold), 1.903 (ff_hot) V on the extracted core, and 1.906 V at ff, 1.89 V and -40 C after vbh was lowered to 1.43 V (crossing notes)
+     - 1.817 (tt), 1.805 (ss_cold), 1.902 (ff_hot) V on the extracted core, and 1.906 V at ff, 1.89 V and -40 C after vbh was lowered to 1.43 V (crossing notes)
    * - third review, observations
      - at ss_cold a varactor group on its C-V step carries 0.35 to 0.4 GHz/V in two gate nodes; a PLL sees about 0.75 of the static Kvco above about 50 kHz; pair 2 enters triode at the troughs of the high band; vtune below about 0.08 V takes the varactor's gate-source voltage past 1.95 V
      - no failing row
      - the model adds each gate node's FM term with its own K from the model's C-V; the datasheet gives the dynamic Kvco and the vtune pin's absolute minimum; the model states that it leaves out the pair's triode region
      - model bench (gate FM terms, kvco_dynamic_ratio), datasheet
      - gate FM -116.9 dBc/Hz for array 2's four nodes at ss_cold and 3.125 GHz; the dynamic Kvco is 0.76 of the static one at 3.125 GHz at tt (model). The 0.08 V minimum is the review's hand figure and was not simulated
+   * - fourth review, 19
+     - the tail FM term counted only the tail transistors' noise and the model's own df/dI, while most of the tail current's noise at 1 MHz is the reference diode's and the transistors push by 9 to 30 MHz/mA
+     - hides a phase-noise miss
+     - the model takes the tail's whole drain-current noise in circuit and the pushing measured in transients; the circuit fix (a mirror bias filtered far below 1 MHz, longer tails) is left to the circuit's next step
+     - model bench tail FM term and tail pushing at every corner (``*_fm_tail_dbc``, ``*_push_tail_mhz_ma``, ``*_tail_noise_pa_rthz``)
+     - counted: tail pushing -20.4, -3.2 and -33.7 MHz/mA at 3.125 GHz and tail FM -97.8, -112.8 and -94.0 dBc/Hz at tt, ss_cold and ff_hot. The circuit is not fixed yet, so both phase-noise rows stay missed and the item stays open in the pending list (review-19)
+   * - fourth review, 20
+     - the model multiplied the whole Leeson term by (1 + f_c/df) with the pair's own flicker corner and extrapolated the density from f0 with slope 1
+     - wrong row figure
+     - the factor is gone; every slow source is an FM term from measured pushing and .noise at the offset itself, and the bench prints the 1/f3 corner where the FM sum meets the white term
+     - tests/test_model.py (white term by hand, FM term of a tail current, corner) and tests/test_pushing.py (central difference with a factor of 2 and a sign caught, density read at the offset and refused outside the sweep); the model bench's terms at every corner
+     - fixed; pair gates' FM -121.9 to -136.8 dBc/Hz for both devices, against the review's -126 (model notes). Pushing linearity checked once at tt: the tail gave -14.31 and -14.71 MHz/mA at 20 and 40 uA steps, a gate -38.95 and -39.38 MHz/V at 10 and 20 mV
+   * - fourth review, 21
+     - the white term's signal power came from (2/pi)I·Rp and F counted the pair at full small-signal gm
+     - margin
+     - P_sig from the large-signal amplitude; F from .noise at the bias point for the row, as the specification asks, and beside it F with the pair's share scaled by the compression
+     - model bench ``*_noise_factor``, ``*_noise_factor_compressed`` and ``*_white_compressed_dbc``
+     - fixed; the compressed F of 2.6 to 3.2 would lower the white term by 3.5 to 3.9 dB; the row keeps the bias-point F (model notes)
+   * - fourth review, 22
+     - the agreement compared the model with tuning points whose slow nodes had not settled, and part of it held by cancellation
+     - hides a miss
+     - the tune bench holds every slow node at its bias for 12 ns and measures over 56 to 70 ns, with two 300 ns runs that print the drift; the model solves each point from the forced tank's fundamental admittance
+     - project row tuning_settle (tune.settle_drift_max_pct at most 0.05%); model_agreement row
+     - drift 0.0048%, 0.0329% and 0.0018% at tt, ss_cold and ff_hot; freq_error_pct 0.233, 0.401 and 0.113% (bench notes, model notes)
+   * - fourth review, 23
+     - the high-band coupling switch, and the Cc switch in the low band, turn off near the top of each cycle and clip core 2's gate drive
+     - margin, and a model error
+     - switches that conduct over the whole cycle (for example a transmission gate) with the loop gain rechecked; left to the circuit's next step. The model's forced large-signal solve now carries the clipping
+     - tune bench gate-drive ratio, loop_gain row and fault 2's run against an ideal switch, once the switches change
+     - not fixed; open in the pending list (review-23). The model no longer misses because of it (model_agreement met)

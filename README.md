@@ -24,46 +24,45 @@ Edevo is a dual-band LC VCO hard macro for the clock synthesizer of a multi-rate
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit 4f66a2f, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V.
+Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit cd6194c, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V, and every point is measured settled (bench notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| band_low_edge | at most 2.40 GHz | 2.281 | 2.359 | 2.228 | tune | met |
-| band_high_edge | at least 3.25 GHz | 3.438 | 3.517 | 3.348 | tune | met |
-| band_overlap | at least 1% | 3.26 | 1.91 | 4.69 | tune | met |
-| kvco | at most 1.2 GHz/V | 0.899 | 0.924 | 0.829 | tune | met |
-| output_swing | at least 400 mVppd | 838.4 | 826.4 | 829.9 | tune | met |
+| band_low_edge | at most 2.40 GHz | 2.279 | 2.353 | 2.228 | tune | met |
+| band_high_edge | at least 3.25 GHz | 3.435 | 3.516 | 3.346 | tune | met |
+| band_overlap | at least 1% | 3.44 | 2.24 | 4.81 | tune | met |
+| kvco | at most 1.2 GHz/V | 0.893 | 0.925 | 0.823 | tune | met |
+| output_swing | at least 400 mVppd | 828.7 | 803.6 | 823.1 | tune | met |
 | output_swing_mismatch | at least 400 mVppd, 8 samples | 826.8 to 860.6 | | | match | met |
-| supply_current | at most 12 mA | 9.05 | | | tune | met |
+| supply_current | at most 12 mA | 8.97 | | | tune | met |
 | startup | at most 200 ns | 49.1 | 60.5 | 48.5 | startup | met |
 | function_typical | at most 200 ns | 38.0 | | | mode | met |
 | function | at most 200 ns | 38.0 | 44.5 | 37.8 | mode | met |
-| device_stress (project row) | at most 1.95 V | 1.817 | 1.894 | 1.903 | tune | met |
+| device_stress (project row) | at most 1.95 V | 1.817 | 1.805 | 1.902 | tune | met |
+| tuning_settle (project row) | at most 0.05% | 0.0048 | 0.0329 | 0.0018 | tune | met |
 | loop_gain (project row) | at least 2 | 2.46 | 2.63 | 2.24 | loop_gain | met |
-| varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | varactor_noise | met, see below |
+| varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | varactor_noise | met |
 | divider_headroom (project row) | at least 0 V | 0.239 | 0.045 | 0.373 | buffer | met |
-| phase_noise_2g5 | at most -108 dBc/Hz | -90.15 | -89.46 | -90.24 | model | missed, see below |
-| phase_noise_3g125 | at most -108 dBc/Hz | -90.50 | -89.86 | -90.38 | model | missed, see below |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -90.50 | -89.86 | -90.38 | model | missed |
-| model_agreement | at most 1.5% | 1.317 | 2.127 | 1.906 | model | met at tt only, see below |
+| phase_noise_2g5 | at most -108 dBc/Hz | -109.30 | -117.07 | -104.91 | model | missed at ff_hot |
+| phase_noise_3g125 | at most -108 dBc/Hz | -97.73 | -110.59 | -93.90 | model | missed at tt and ff_hot |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -97.73 | -110.59 | -93.90 | model | missed |
+| model_agreement | at most 1.5% | 0.233 | 0.401 | 0.113 | model | met |
 | logic_bench | 0 failures | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | logic_routing | 0 violations | 0 | | | flow | met |
 | logic_slack | at least 0 ns | 0.2975 | | | flow | met |
 
-The phase-noise and agreement figures are model estimates, made by the model bench from small-signal runs of the extracted core at each corner (model notes). Leeson's flicker factor, taken with the pair's own flicker corner of about 400 MHz in the kit's models, adds 26 to 27 dB at 1 MHz. Without it the estimate is -114.7 dBc/Hz at 2.5 GHz and -114.2 dBc/Hz at 3.125 GHz at tt (the white Leeson term and every varactor gate node's and the tail's FM terms), which the bench prints beside each row's figure. The model's frequency lies within 1.32% of the tuning transients at tt, but reads up to 2.13% low at ss_cold (low band at 0.2 V) and 1.91% high at ff_hot (high band), because core 2's coupling switch clips its gate drive in the high band, which a bias-point model cannot see. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
-
-With array 2 as built (26 units, four 15.1 um squares, vbh 1.43 V) the row holds with little margin, because the smaller array puts less capacitance on each gate node to filter its 1 Mohm resistor.
+The phase-noise and agreement figures are model estimates, made by the model bench from runs of the extracted core at each corner (model notes). Each phase-noise figure is the power sum of Leeson's white term, with F from `.noise` at the bias point, and the FM of every slow source: the running tail current, each pair device's gate and every varactor gate node, each with its pushing measured in a pair of transients and its density from `.noise` at 1 MHz. The tail current's flicker FM sets both rows. Core 2 pushes by 20.4 MHz/mA at tt and 33.7 MHz/mA at ff_hot, which puts the tail term at -97.8 and -94.0 dBc/Hz at 3.125 GHz, 20 to 24 dB over the white term, while ss_cold pushes by only 3.2 MHz/mA and meets both rows. The circuit needs a mirror bias filtered far below 1 MHz and quieter tails, so both rows stay open in the pending list. The model's frequency, solved from the forced tank's fundamental admittance, lies within 0.41% of the settled tuning points at every corner. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
 
 The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 64848 um2 (about 250 by 260 um) against the plan's 250 by 200 um, with 4.6 pF of extracted wiring capacitance.
 
-Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold), 1.305 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 14.0, 15.1 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.46 and 2.59 at tt, 2.74 and 2.63 at ss_cold, 2.24 and 2.40 at ff_hot. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails varactor_gate_noise and moves the model's gate FM term, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
+Other figures of the same run: output common mode 1.150 V (tt), 0.986 V (ss_cold), 1.305 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 14.0, 14.0 and 13.8 mVpp. Core 1's and core 2's loop gains are 2.46 and 2.59 at tt, 2.74 and 2.63 at ss_cold, 2.24 and 2.40 at ff_hot. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails varactor_gate_noise, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
 
-The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
+The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core with the former 30 ns tuning points; their figures are in the crossing notes (`doc/crossings.md`). Core 2's loop gain there is at least 2.09 (ss at 1.71 V and 85 C).
 
-Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank and runs 30 ns at a 4 ps largest step (bench notes), and the whole tune bench runs at about 0.27 s of ngspice time per simulated ns with the extracted core. The model bench takes about 2 minutes a corner, most of it in its own sixteen tuning transients, and the start-up and mode benches run at a 4 ps largest step as well (bench notes). The whole of `.ci/run` in a clean clone of commit 4f66a2f, with nothing beside it and an empty HOME, took 421 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 236 s on its benches and 114 s on the three planted faults. The same CI restricted to two cores of this machine (`taskset -c 0,1`, a clean clone of the same commit) took 881 s, of which 700 s went to the benches and 107 s to the faults.
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank, with its slow nodes held at their bias for the first 12 ns, and runs 70 ns at a 4 ps largest step, measured over 56 to 70 ns (bench notes). The tune bench runs about 275 s a corner on an idle machine (0.16 s of ngspice time per simulated ns). The model bench takes about 3.5 minutes a corner with up to three ngspice runs at once: the sixteen tuning transients, the large-signal solves and twelve 120 ns pushing transients. The whole of `.ci/run` in a clean clone of commit cd6194c, with nothing beside it and an empty HOME, took 648 s on 8 cores (it prints its wall time at its end), of which `signoff run signoff/vco.toml` spent 478 s on its benches and 99 s on the three planted faults. CI was not run on two cores with these benches; the last two-core run (881 s, `taskset -c 0,1`) was of commit 4f66a2f, before the model and tune benches grew, and the CPU time of `.ci/run` is now about 64 minutes, so by that count two cores would need about 32 minutes, over the 30-minute aim.
 
-Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. CI on two cores was run by restricting it to two cores of this machine, not on a 2-core machine. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point.
+Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, the crossings with the settled tuning points, and mismatch at any corner but tt. ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point and pushing measured in transients, and no transient-noise check of it was made.
 
 ## Use
 
