@@ -697,9 +697,9 @@ def start_tune(setup):
     name = "tune"
     deck = setup.folder / f"{name}.sp"
     deck.write_text(tune_deck(setup))
-    log = (setup.folder / f"{name}.log").open("w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=log,
-                            stderr=subprocess.STDOUT)
+    with (setup.folder / f"{name}.log").open("w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=log,
+                                stderr=subprocess.STDOUT)
 
 
 def finish_tune(setup, job):
@@ -712,26 +712,12 @@ def finish_tune(setup, job):
             raise MeasureError(f"tune.sp: {line.strip()} (see tune.log)")
 
 
-def main(argv):
+def estimate(setup, temp_k):
+    """Tuning curves, large-signal solves and phase-noise rows of both bands."""
     # The solvers import this module's deck writers, so they are imported where they are used.
     from edevo import large_signal
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", argv[0] if argv else ""))
-    if not folder.is_dir():
-        raise MeasureError(f"run folder {folder} not found (set SIGNOFF_DIR)")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and cells")
-    temp_k = finite_number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP") + 273.15
-    root = Path.cwd()
-    setup = Setup(folder, header, netlist, root)
-
-    print("model: every figure below is an estimate from small-signal and forced large-signal "
-          "runs of the extracted core")
-    for item in LEFT_OUT:
-        print(f"model: left out, {item}")
-    tune_job = start_tune(setup)
+    folder, netlist, root = setup.folder, setup.netlist, setup.root
 
     # SMALL-SIGNAL TANKS
     tanks, devices, curves = {}, {}, {}
@@ -784,6 +770,34 @@ def main(argv):
         tails, pairs = devices[band]
         noise_rows[band] = phase_noise(setup, tanks[band], carrier, tails, pairs, temp_k, WORKERS)
         tuning_port(setup, tanks[band], carrier, curves[band])
+    return curves, solved, noise_rows
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", argv[0] if argv else ""))
+    if not folder.is_dir():
+        raise MeasureError(f"run folder {folder} not found (set SIGNOFF_DIR)")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and cells")
+    temp_k = finite_number(os.environ.get("SIGNOFF_TEMP", ""), "SIGNOFF_TEMP") + 273.15
+    root = Path.cwd()
+    setup = Setup(folder, header, netlist, root)
+
+    print("model: every figure below is an estimate from small-signal and forced large-signal "
+          "runs of the extracted core")
+    for item in LEFT_OUT:
+        print(f"model: left out, {item}")
+    tune_job = start_tune(setup)
+
+    # A failed estimate must not leave the tuning transients running behind it.
+    try:
+        curves, solved, noise_rows = estimate(setup, temp_k)
+    except BaseException:
+        tune_job.kill()
+        tune_job.wait()
+        raise
 
     # AGREEMENT WITH THE TRANSISTORS
     finish_tune(setup, tune_job)

@@ -3,25 +3,12 @@ import pytest
 
 from edevo import bands, tune
 from edevo.wave import MeasureError
+from test_benches import TUNE_DECK as DECK
 
 STEP = 4e-12
 VDD = 1.8
 LOW, HIGH = tune.SETTLE_POINTS
 START, STOP = (value * 1e-9 for value in tune.WINDOW_NS)
-
-DECK = """* tune deck as signoff writes it, cut down to one core device
-.subckt vco vdd vss vtune
-xcore t1p t1n vss core
-.ends vco
-.subckt core p n vss
-xm p n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-.ends core
-xdut vddm 0 vtune vco
-.control
-tran 4p 70n 56n 4p
-.endc
-.end
-"""
 
 
 def grid(start, stop):
