@@ -8,6 +8,7 @@ include mk/xschem.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/plots.mk
+include mk/ideal_switch.mk
 
 .PHONY: all netlists test clean
 

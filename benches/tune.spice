@@ -46,9 +46,9 @@ vhold hold 0 pwl(0 1 10n 1 10.1n 0)
 * low-pass and feeds 1 mS back, so the node settles in a few ns and the carrier sees only a small
 * inductive load, which raises the frequency by about 0.35% while the holds are on. A released
 * servo draws no current, so nothing is left behind on the node, and the servos slow the run by
-* nothing measurable. The on switches pump their Cy side below their Cx side even under the
-* servos, because the channel is far stronger than 1 mS, and the pair's mean, which is the slow
-* part, starts at vsw where it settles.
+* nothing measurable. A switch that is on is far stronger than 1 mS, so it sets the difference
+* between its two sides and the servos set only their mean, which is the slow part and settles
+* at vsw. The switch gates behind 50 kohm settle in a few ns and need no servo.
 .subckt start_servo node bias gate g=1m tau=1n
 bsense 0 mean i = (v(node) - v(mean)) * 1m
 csense mean 0 {tau * 1m}
@@ -101,9 +101,12 @@ xkv2gnl xdut.xcore.xvar2_gnl xdut.xcore.vbl keep start_servo g=200u tau=10n
 .save v(xdut.run) v(xdut.run_n) v(xdut.lb_on) v(xdut.lb_off) v(xdut.hb_on) v(xdut.hb_off) v(xdut.vbn)
 .save v(xdut.t1p) v(xdut.t1n) v(xdut.t2p) v(xdut.t2n)
 .save v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.s1) v(xdut.xcore.s2)
-.save v(xdut.xcore.xtail1_vg) v(xdut.xcore.xtail2_vg) v(xdut.xcore.xtail2b_vg) v(xdut.xcore.xbandsw_sp) v(xdut.xcore.xbandsw_sn)
+.save v(xdut.xcore.vbf) v(xdut.xcore.xbias_sr) v(xdut.xcore.xbias_xr) v(xdut.xcore.xbandsw_sp) v(xdut.xcore.xbandsw_sn)
+.save v(xdut.xcore.xtail1_s) v(xdut.xcore.xtail1_x) v(xdut.xcore.xtail2_s) v(xdut.xcore.xtail2_x)
+.save v(xdut.xcore.xtail2b_s) v(xdut.xcore.xtail2b_x) v(xdut.xbuf.kp) v(xdut.xbuf.kn)
 .save v(xdut.xcore.xcouplep_sx) v(xdut.xcore.xcouplep_sy) v(xdut.xcore.xcouplen_sx) v(xdut.xcore.xcouplen_sy)
 .save v(xdut.xcore.xccp_sx) v(xdut.xcore.xccp_sy) v(xdut.xcore.xccn_sx) v(xdut.xcore.xccn_sy)
+.save v(xdut.xcore.xcouplep_sg) v(xdut.xcore.xcouplen_sg) v(xdut.xcore.xccp_sg) v(xdut.xcore.xccn_sg)
 .save v(xdut.xcore.xvar1_gph) v(xdut.xcore.xvar1_gnh) v(xdut.xcore.xvar1_gpl) v(xdut.xcore.xvar1_gnl)
 .save v(xdut.xcore.xvar2_gph) v(xdut.xcore.xvar2_gnh) v(xdut.xcore.xvar2_gpl) v(xdut.xcore.xvar2_gnl)
 .save v(xdut.xbuf.sp) v(xdut.xbuf.sn)

@@ -712,6 +712,10 @@ def finish_tune(setup, job):
             raise MeasureError(f"tune.sp: {line.strip()} (see tune.log)")
 
 
+def far_end(device, node):
+    return device.source if device.drain == node else device.drain
+
+
 def estimate(setup, temp_k):
     """Tuning curves, large-signal solves and phase-noise rows of both bands."""
     # The solvers import this module's deck writers, so they are imported where they are used.
@@ -726,9 +730,9 @@ def estimate(setup, temp_k):
         probe_deck.write_text(setup.circuit(band, "circuit") + ".end\n")
         core = [device for device in mos_devices(probe_deck) if device.path.startswith("xdut.xcore.")]
         source = f"xdut.xcore.s{band + 1}"
-        tails = [d for d in core if source in (d.drain, d.source) and "tail" in d.gate]
-        pairs = [d for d in core if source in (d.drain, d.source) and "tail" not in d.gate
-                 and d.gate != d.drain]
+        on_source = [d for d in core if source in (d.drain, d.source)]
+        tails = [d for d in on_source if far_end(d, source).startswith("xdut.xcore.xtail")]
+        pairs = [d for d in on_source if d not in tails and d.gate != d.drain]
         if not tails or len(pairs) != 2:
             raise MeasureError(f"core {band + 1}: {len(tails)} tail and {len(pairs)} pair devices")
         devices[band] = (tails, pairs)

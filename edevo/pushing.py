@@ -169,8 +169,11 @@ def probe_netlist(netlist, path):
                 continue
             if source in (nodes[0], nodes[2]):
                 found.append((index, name, nodes, line))
-        tails = [item for item in found if item[2][1] == f"xtail{core}_vg"]
-        pairs = [item for item in found if "tail" not in item[2][1]
+        def far_end(nodes):
+            return nodes[2] if nodes[0] == source else nodes[0]
+
+        tails = [item for item in found if far_end(item[2]) == f"xtail{core}_s"]
+        pairs = [item for item in found if not far_end(item[2]).startswith("xtail")
                  and item[2][1] not in (item[2][0], item[2][2])]
         if len(tails) != 1 or len(pairs) != 2:
             raise MeasureError(f"{netlist}: core {core} has {len(tails)} tail and {len(pairs)} "

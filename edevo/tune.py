@@ -4,8 +4,8 @@ import numpy as np
 
 from edevo import bands
 from edevo.cli import elapsed_seconds, figure, run
-from edevo.measure import (FOLLOW_TOLERANCE, kvco_max, overlap_pct, peak_to_peak, swing, tone,
-                           worst)
+from edevo.measure import (FOLLOW_TOLERANCE, MIN_CYCLES, NoTone, kvco_max, overlap_pct,
+                           peak_to_peak, rising_crossings, swing, tone, worst)
 from edevo.netlist import mos_devices, peak_stress
 from edevo.wave import MeasureError, label, point_file, read_run, run_folder
 
@@ -13,6 +13,9 @@ VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 COLUMNS = ("time", "outp", "outn", "idd_ma", "xdut.t1p", "xdut.t1n", "xdut.t2p", "xdut.t2n",
            "vtune")
 STRESSED = ("xdut.xcore.", "xdut.xbuf.")
+GATES = ("xdut.xcore.g2p", "xdut.xcore.g2n")  # core 2's gates, inside the coupling network
+DRIVING_TANK = {0: ("xdut.t1p", "xdut.t1n"), 1: ("xdut.t2p", "xdut.t2n")}
+SAMPLES_PER_CYCLE = 64
 
 # Long runs, one per band, at the points that drift most with the start holds in place
 SETTLE_POINTS = ((0, 0.6), (1, 0.6))
@@ -20,6 +23,55 @@ SETTLE_COLUMNS = ("time", "outp", "outn", "xdut.t1p", "xdut.t1n")
 WINDOW_NS = (56.0, 70.0)  # stored window of every tuning point
 SETTLE_MIN_NS = 300.0
 EDGE_NS = 0.05  # a stored record may begin or end a few steps off its nominal time
+
+
+# GATE DRIVE
+
+def fundamental(t, v, first, last, cycles):
+    """Complex amplitude of the tone that makes exactly cycles periods between first and last."""
+    count = cycles * SAMPLES_PER_CYCLE
+    grid = first + (last - first) * np.arange(count) / count
+    phase = 2 * np.pi * cycles * (grid - first) / (last - first)
+    return 2 * np.mean(np.interp(grid, t, v) * np.exp(-1j * phase))
+
+
+def gate_drive(t, gate_p, gate_n, tank_p, tank_n):
+    """Fundamental of the differential gate swing over that of the tank that drives it.
+
+    Both are taken over the same whole cycles of the tank, so the ratio does not depend on how
+    many cycles the window holds, and harmonics of a clipped gate swing do not count.
+    """
+    t = np.asarray(t, dtype=np.float64)
+    gate = np.asarray(gate_p) - np.asarray(gate_n)
+    tank = np.asarray(tank_p) - np.asarray(tank_n)
+    _, times = rising_crossings(t, tank)
+    cycles = len(times) - 1
+    if cycles < MIN_CYCLES:
+        raise NoTone(f"{max(cycles, 0)} whole tank cycles, at least {MIN_CYCLES} needed")
+    first, last = times[0], times[-1]
+    tank_amplitude = abs(fundamental(t, tank, first, last, cycles))
+    if tank_amplitude == 0:
+        raise NoTone("the tank has no fundamental")
+    return float(abs(fundamental(t, gate, first, last, cycles)) / tank_amplitude)
+
+
+def point_gate_drive(path, band, wave):
+    """Gate drive of one point; None, with the reason on stderr, without a steady tank tone.
+
+    The band's frequency window is not applied, so a tone that runs outside it still gets a ratio.
+    """
+    missing = [name for name in GATES if name not in wave]
+    if missing:
+        print(f"{path.name}: no {', '.join(missing)} in the record, so no gate drive",
+              file=sys.stderr)
+        return None
+    t = wave["time"]
+    tank_p, tank_n = (wave[name] for name in DRIVING_TANK[band])
+    if swing(t, tank_p, tank_n, t[0]) is None:
+        print(f"{path.name}: the driving tank has no steady tone, so no gate drive",
+              file=sys.stderr)
+        return None
+    return gate_drive(t, wave[GATES[0]], wave[GATES[1]], tank_p, tank_n)
 
 
 def measure_point(path, band, vtune, devices):
@@ -35,6 +87,7 @@ def measure_point(path, band, vtune, devices):
     tank1 = swing(t, wave["xdut.t1p"], wave["xdut.t1n"], start, window_hz=window)
     tank2 = swing(t, wave["xdut.t2p"], wave["xdut.t2n"], start, window_hz=window)
     result.update(vout=vout, tank1=tank1, tank2=tank2, freq=None, common_mode=None)
+    result["gate_drive"] = point_gate_drive(path, band, wave)
     if vout is None:
         print(f"{path.name}: no steady output tone in {window[0] / 1e9:.2f} to "
               f"{window[1] / 1e9:.2f} GHz", file=sys.stderr)
@@ -121,6 +174,7 @@ def main(argv):
         figure(f"{name}_idd_ma", point["idd_ma"], 1.0, 3)
         figure(f"{name}_stress_v", point["stress"][0], 1.0, 3)
         figure(f"{name}_vtune_ripple_mv", point["vtune_ripple"], 1e3, 2)
+        figure(f"{name}_gate_drive", point["gate_drive"], 1.0, 3)
 
     # BANDS
     low = [points[0, vtune]["freq"] for vtune in VTUNE]
@@ -135,6 +189,11 @@ def main(argv):
         figure("overlap_pct", overlap_pct(low_top, high_bottom), 1.0, 3)
     slopes = [kvco_max(VTUNE, low), kvco_max(VTUNE, high)]
     figure("kvco_max_ghz_v", worst(slopes, pick=max), 1.0, 4)
+
+    # GATE DRIVE OF CORE 2
+    for band, name in bands.NAMES.items():
+        ratios = [points[band, vtune]["gate_drive"] for vtune in VTUNE]
+        figure(f"gate_drive_min_{name}", worst(ratios, pick=min), 1.0, 3)
 
     # OUTPUT, CURRENT AND STRESS
     figure("vout_min_mvppd", worst([point["vout"] for point in points.values()], pick=min), 1e3, 1)

@@ -6,8 +6,11 @@ set xpair1_count 16
 set xpair2_w 4
 set xpair2_count 16
 set xtail1_count 30
+set xtail1_dummies 9
 set xtail2_count 40
+set xtail2_dummies 12
 set xtail2b_count 5
+set xtail2b_dummies 2
 set xvar1_count 58
 set xvar1_cw 22.5
 set xvar1_cf 2
@@ -26,15 +29,20 @@ set xbandsw_cw 18
 set Xrg2p 25
 set Xrg2n 25
 set Xcvt {25 25 25 25 25 25 25 25 25 25 25 25 25 25 25 25}
+set Xcvbf 16
+set Xcmos_w 20
+set Xcmos_l 4
+set Xcmos_nf 30
+set Xcmos_rows 3
+set Xrt 1004
 
 # cell contents
 set vco_pair_l 0.15
 set vco_tail_w 8
 set vco_tail_l 0.5
 set vco_tail_switch_l 0.15
-set vco_tail_pass_w 8
-set vco_tail_off_w 1
-set vco_tail_cg 10
+set vco_tail_switch_w 2
+set vco_tail_r 1
 set vco_tail_ct 20
 set vco_varactor_w 5
 set vco_varactor_l 0.5
@@ -42,6 +50,7 @@ set vco_varactor_r 1004
 set vco_coupler_switch_l 0.15
 set vco_coupler_sw 20
 set vco_coupler_r 50
+set vco_coupler_rg 50
 set vco_band_switch_l 0.15
 set vco_band_switch_sw 80
 set vco_band_switch_r 50
@@ -429,45 +438,90 @@ proc var_block {prefix axis edge cw count pside rows {trunk_min 0}} {
 }
 
 # TAIL
-# pass and off switches on side -1 (left) or 1, joined to the tail's gate spine
-proc tail {name x y count side stack {clear 0}} {
+# The tail row sits on src and s, its 2 kohm units below it (src to x), then the source
+# switch (x to vss). The balance device is beside the row on side -1 (left) or 1, its
+# channel on en, and the gate spines of both are vb. Taps leave on the outer side.
+proc tail {name x y count dummies side} {
     set spine [expr {$side < 0 ? "left" : "right"}]
-    set t [mos ${name}_t $x $y $::vco_tail_w $::vco_tail_l $count [alternate $count vss s] {s vss} $spine {viagb 100}]
-    set xs [expr {$x + $side * max([dict get $t ring_dx] + 0.7 + [ring_dx $::vco_tail_switch_l 2], $clear)}]
-    set p [mos ${name}_p $xs [expr {$y + 1.6}] [expr {$::vco_tail_pass_w / 2.0}] $::vco_tail_switch_l 2 \
-        {vbn vg vbn} {vg vbn} $spine]
-    set o [mos ${name}_o $xs [expr {$y - 3.0}] $::vco_tail_off_w $::vco_tail_switch_l 1 \
-        [expr {$side < 0 ? {vg vss} : {vss vg}}] {vg vss} $spine]
-    set xt [dict get $t spine]
+    set t [mos ${name}_t $x $y $::vco_tail_w $::vco_tail_l $count [alternate $count src s] {s src} $spine]
+    set p [dict get $t pitch]
+    set col0 [dict get $t col0]
 
-    # gate node
-    foreach {device row} [list $p [dict get $p vg] $o [dict get $o vg]] {
-        set near [expr {$side < 0 ? [dict get $device vg_right] : [dict get $device vg_left]}]
-        hwire m2 $near [expr {$xt - $side * 0.13}] $row 0.36
-        via $xt $row 1 2
+    # degeneration units, tops on src and bottoms on x
+    set half_r [expr {$::vco_tail_r / 2.0 + 2.91}]
+    set yr [expr {$y - [dict get $t ring_dy] - 0.8 - $half_r}]
+    device ${name}_r sky130_fd_pr__res_high_po_0p35 $x $yr 0 l $::vco_tail_r nx $count
+    set reach [expr {($count - 1) / 2.0 * 0.83}]
+    set r_top [expr {$yr + $::vco_tail_r / 2.0 + 1.0}]
+    set r_bottom [expr {$yr - $::vco_tail_r / 2.0 - 1.0}]
+    foreach ye [list $r_top $r_bottom] {
+        hwire m1 [expr {$x - $reach - 0.2}] [expr {$x + $reach + 0.2}] $ye 0.6
+    }
+    for {set c 0} {$c <= $count} {incr c 4} {
+        set xc [expr {$col0 + $c * $p}]
+        set xc [expr {max(min($xc, $x + $reach), $x - $reach)}]
+        vwire m2 $xc $r_top [dict get $t src] 0.4
+        via $xc $r_top 1 2
     }
 
-    # off device source to the tail sources
-    set inner [expr {[dict get $t col0] + ($side < 0 ? 0 : 2 * ([dict get $t nf] / 2)) * [dict get $t pitch]}]
-    set from [expr {$side < 0 ? [dict get $o vss_right] : [dict get $o vss_left]}]
-    hwire m2 $from $inner [dict get $o vss] 0.36
-    vwire m2 $inner [dict get $o vss] [dict get $t vss] 0.36
+    # source switch
+    set ysw [expr {$yr - $half_r - 0.8 - [ring_dy $::vco_tail_switch_w]}]
+    set sw [mos ${name}_sw $x $ysw $::vco_tail_switch_w $::vco_tail_switch_l $count [alternate $count vss x] {x vss} $spine {viagb 100}]
+    set sp [dict get $sw pitch]
+    set scol0 [dict get $sw col0]
+    for {set c 1} {$c <= $count} {incr c 4} {
+        set xc [expr {$scol0 + $c * $sp}]
+        vwire m2 $xc [dict get $sw x] $r_bottom 0.4
+        via $xc $r_bottom 1 2
+    }
+    set ring_bottom [expr {$ysw - [ring_dy $::vco_tail_switch_w]}]
+    foreach c [list 0 [expr {2 * ($count / 2)}]] {
+        set xc [expr {$scol0 + $c * $sp}]
+        vwire m2 $xc $ring_bottom [dict get $sw vss] 0.4
+        via $xc $ring_bottom 1 2
+    }
 
-    # controls and bias out on the outer side, ends staggered for the channel taps
-    set outer [expr {$xs + $side * 2.2}]
-    set ends [list $outer [expr {$outer + $side * 0.8}] [expr {$outer + $side * 1.6}]]
-    via [dict get $p spine] [dict get $p gate_top] 1 2
-    hwire m2 [dict get $p spine] [lindex $ends 0] [dict get $p gate_top] 0.3
-    set vbn_from [expr {$side < 0 ? [dict get $p vbn_left] : [dict get $p vbn_right]}]
-    hwire m2 $vbn_from [lindex $ends 1] [dict get $p vbn] 0.5
-    via [dict get $o spine] [dict get $o gate_bottom] 1 2
-    hwire m2 [dict get $o spine] [lindex $ends 2] [dict get $o gate_bottom] 0.3
+    # balance device beside the row
+    set xb [expr {$x + $side * ([dict get $t ring_dx] + 0.5 + [ring_dx $::vco_tail_l $dummies])}]
+    set nets {}
+    for {set c 0} {$c <= $dummies} {incr c} { lappend nets en }
+    set b [mos ${name}_b $xb $y $::vco_tail_w $::vco_tail_l $dummies $nets {en} \
+        [expr {$side < 0 ? "left" : "right"}]]
 
-    # tail node up to m4 at the centre
-    if {$stack} { via $x [dict get $t s] 2 4 }
-    return [dict merge $t [dict create en [list [lindex $ends 0] [dict get $p gate_top]] \
-        vbn [list [lindex $ends 1] [dict get $p vbn]] en_n [list [lindex $ends 2] [dict get $o gate_bottom]] \
-        bottom [expr {$y - [dict get $t ring_dy] - 0.35}]]]
+    # gate spines joined on m3 above the rows
+    set yj [expr {$y + $::vco_tail_w / 2.0 - 1.0}]
+    foreach spine_x [list [dict get $t spine] [dict get $b spine]] {
+        via $spine_x $yj 1 3
+    }
+    hwire m3 [dict get $t spine] [dict get $b spine] $yj 0.5
+
+    # taps on the outer side: en from the balance channel and the switch gate, vb beside it
+    set outer [expr {$xb + $side * ([ring_dx $::vco_tail_l $dummies] + 1.0)}]
+    set outer_vb [expr {$outer + $side * 0.8}]
+    set en_from [expr {$side < 0 ? [dict get $b en_left] : [dict get $b en_right]}]
+    hwire m2 $en_from $outer [dict get $b en] [dict get $b strap]
+    via [dict get $b spine] [dict get $b gate_bottom] 1 2
+    hwire m2 [dict get $b spine] $outer_vb [dict get $b gate_bottom] 0.3
+    via [dict get $sw spine] [dict get $sw gate_bottom] 1 2
+    hwire m2 [dict get $sw spine] $outer [dict get $sw gate_bottom] 0.3
+    via $outer [dict get $sw gate_bottom] 2 3
+    vwire m3 $outer [dict get $sw gate_bottom] [dict get $b en] 0.4
+    via $outer [dict get $b en] 2 3
+
+    set vss_xs [list $scol0 [expr {$scol0 + 2 * ($count / 2) * $sp}] [expr {$scol0 + 2 * ($count / 4) * $sp}]]
+    return [dict merge $t [dict create switch $sw switch_pitch $sp en [list $outer [dict get $sw gate_bottom]] \
+        vb [list $outer_vb [dict get $b gate_bottom]] vss_xs $vss_xs ring_bottom $ring_bottom \
+        bottom [expr {$ring_bottom - 0.35}]]]
+}
+
+# half width of a tail's widest row
+proc tail_half {count} {
+    return [expr {max([ring_dx $::vco_tail_l $count], ($count - 1) / 2.0 * 0.83 + 1.0)}]
+}
+
+# distance from a tail's centre to its outer vb tap
+proc tail_reach {count dummies} {
+    return [expr {[ring_dx $::vco_tail_l $count] + 0.5 + 2 * [ring_dx $::vco_tail_l $dummies] + 1.8}]
 }
 
 # COUPLER
@@ -501,9 +555,17 @@ proc coupler {name xc ytop cx cy ss} {
     set left [expr {min([dict get $x left], [dict get $y left])}]
     set edge_ss [expr {$ss > 0 ? $right : $left}]
     set edge_far [expr {$ss > 0 ? $left : $right}]
-    set on [expr {$edge_ss + $ss * 1.0}]
-    via [dict get $sw spine] [dict get $sw gate_top] 1 2
-    hwire m2 [dict get $sw spine] $on [dict get $sw gate_top] 0.3
+    # gate feed resistor outside the caps, ends at the gate strap's height
+    set yg_end [dict get $sw gate_top]
+    set xrg [expr {$edge_ss + $ss * (1.0 + 1.245 + 0.825)}]
+    set seg_rg [segment $::vco_coupler_rg 4]
+    set rg [resistor ${name}_rg $xrg [expr {$yg_end + $seg_rg / 2.0 - 1.08}] $::vco_coupler_rg 4 1]
+    set near_rg [expr {$ss > 0 ? [dict get $rg x1] : [dict get $rg x2]}]
+    set on [expr {$ss > 0 ? [dict get $rg x2] : [dict get $rg x1]}]
+    via [dict get $sw spine] $yg_end 1 2
+    hwire m2 [dict get $sw spine] $near_rg $yg_end 0.3
+    via $near_rg $yg_end 1 2
+    via $on $yg_end 1 2
 
     # resistors to vsw on the far side
     set vsw [expr {$edge_far - $ss * 1.6}]
@@ -589,16 +651,38 @@ proc bias {left right ytop caps ladder filter risers} {
     set contact_x [dict get $previous contact]
     rect m3 [dict get $risers vss] [expr {$ytop - 3.0}] $left [expr {$ytop - 1.0}]
 
-    # reference and filter
+    # reference, source on sr
     set yt [expr {$ytop - 30.0}]
     set x [expr {$left + 1.5 + 1.24}]
-    set ref [mos xbias_ref $x [expr {$yt + 7.5}] $::vco_bias_ref_w $::vco_bias_ref_l 1 {iref vss} {vss iref} right]
+    set ref [mos xbias_ref $x [expr {$yt + 7.5}] $::vco_bias_ref_w $::vco_bias_ref_l 1 {iref sr} {sr iref} right]
     hwire m2 [dict get $ref iref_left] [expr {[dict get $ref spine] + 0.13}] [dict get $ref iref] [dict get $ref strap]
     via [dict get $ref spine] [dict get $ref iref] 1 2
-    foreach net {vss iref} {
-        hwire m2 [dict get $risers $net] [dict get $ref ${net}_right] [dict get $ref $net] [dict get $ref strap]
-        via [dict get $risers $net] [dict get $ref $net] 2 3
+    hwire m2 [dict get $risers iref] [dict get $ref iref_right] [dict get $ref iref] [dict get $ref strap]
+    via [dict get $risers iref] [dict get $ref iref] 2 3
+
+    # its 2 kohm unit and always-on switch above it, as in every tail
+    set yr [expr {$yt + 7.5 + [ring_dy $::vco_bias_ref_w] + 0.8 + $::vco_tail_r / 2.0 + 2.91}]
+    device xbias_rr sky130_fd_pr__res_high_po_0p35 $x $yr 0 l $::vco_tail_r nx 1
+    set r_bottom [expr {$yr - $::vco_tail_r / 2.0 - 1.0}]
+    set r_top [expr {$yr + $::vco_tail_r / 2.0 + 1.0}]
+    foreach ye [list $r_bottom $r_top] {
+        rect m1 [expr {$x - 0.2}] [expr {$ye - 0.3}] [expr {$x + 0.2}] [expr {$ye + 0.3}]
+        via $x $ye 1 2
     }
+    set x_sr [expr {[dict get $ref col0] + [dict get $ref pitch]}]
+    vwire m2 $x_sr [dict get $ref sr] $r_bottom 0.4
+    hwire m2 $x_sr $x $r_bottom 0.4
+    set ysw [expr {$yr + $::vco_tail_r / 2.0 + 2.91 + 0.8 + [ring_dy $::vco_tail_switch_w]}]
+    set swr [mos xbias_swr $x $ysw $::vco_tail_switch_w $::vco_tail_switch_l 1 {vss xr} {xr vss} right]
+    set x_xr [expr {[dict get $swr col0] + [dict get $swr pitch] + 0.1}]
+    vwire m2 $x_xr $r_top [dict get $swr xr] 0.4
+    hwire m2 $x_xr $x $r_top 0.4
+    hwire m2 [dict get $risers vss] [dict get $swr vss_right] [dict get $swr vss] [dict get $swr strap]
+    via [dict get $risers vss] [dict get $swr vss] 2 3
+    via [dict get $swr spine] [dict get $swr gate_top] 1 2
+    hwire m2 [dict get $risers vdd] [dict get $swr spine] [dict get $swr gate_top] 0.3
+    via [dict get $risers vdd] [dict get $swr gate_top] 2 3
+
     set x [expr {$x + 1.24 + 0.6 + 0.95}]
     set reach [expr {$filter / 2.0 + 1.0}]
     device xbias_rf sky130_fd_pr__res_high_po_0p35 $x [expr {$yt + 6.0}] 0 l $filter nx 1
@@ -650,14 +734,10 @@ set trunk_half [expr {(1.2 + 2 * 0.395 + 0.2) / 2.0}]
 set tail1_half [expr {$xtail1_count / 2.0 * [pitch $vco_tail_l]}]
 set pair1_half [expr {($xpair1_count + 1) * [pitch $vco_pair_l] + 2.0}]
 set ct1_right [expr {$vco_tail_ct + 1.86 - 2.3}]
-set cg1_left [expr {$vco_tail_cg + 1.86 + 2.3}]
-
-# tail 1's control taps keep 1.2 um from cg1's bottom plate (capm.2b)
-set tail1_switch [expr {max([ring_dx $vco_tail_l $xtail1_count] + 0.7 + [ring_dx $vco_tail_switch_l 2], $cg1_left - 0.7)}]
-set tail1_reach [expr {$tail1_switch + 2.2 + 1.6 + 0.2}]
-set core1_m4 [tcl::mathfunc::max [expr {$tail1_half + 0.75}] [expr {$pair1_half + 0.4}] $ct1_right $cg1_left]
-set core1_right [tcl::mathfunc::max [expr {[ring_dx $vco_tail_l $xtail1_count] + 0.2}] $pair1_half $ct1_right]
-set core1_left [tcl::mathfunc::max $tail1_reach $pair1_half $cg1_left]
+set tail1_reach [expr {[tail_reach $xtail1_count $xtail1_dummies] + 0.2}]
+set core1_m4 [tcl::mathfunc::max [expr {$tail1_half + 0.75}] [expr {$pair1_half + 0.4}] $ct1_right]
+set core1_right [tcl::mathfunc::max [expr {[tail_half $xtail1_count] + 0.2}] $pair1_half $ct1_right]
+set core1_left [tcl::mathfunc::max $tail1_reach $pair1_half]
 
 set rows [expr {max([var_rows $xvar1_cw $xvar1_count], [var_rows $xvar2_cw $xvar2_count])}]
 set x1 0.0
@@ -671,16 +751,16 @@ set line_ys [concat [dict get $lines vtune] [dict get $lines vbh] [dict get $lin
 set ccp_half [expr {(max($xccp_cx, $xccp_cy) + 1.86) / 2.0}]
 set couplep_half [expr {(max($xcouplep_cx, $xcouplep_cy) + 1.86) / 2.0}]
 set ccp_x [expr {max($trunk1p + $trunk_half + 0.6, $x1 + $core1_right + 2.4) + $ccp_half}]
-set couplep_x [expr {$ccp_x + $ccp_half + 3.4 + $couplep_half}]
+set couplep_x [expr {$ccp_x + $ccp_half + 8.4 + $couplep_half}]
 
 # core 2 clears couplep with its trunk, band switch, pair joins and tail controls, and
 # its varactor block clears core 1's
 set couplep_right [expr {$couplep_x + $couplep_half}]
-set tail2_reach [expr {[ring_dx $vco_tail_l $xtail2_count] + 0.7 + [ring_dx $vco_tail_switch_l 2] + 2.2 + 1.6 + 0.2}]
+set tail2_reach [expr {[tail_reach $xtail2_count $xtail2_dummies] + 0.2}]
 set pair2_half [expr {($xpair2_count + 1) * [pitch $vco_pair_l] + 2.0}]
 set x2 [tcl::mathfunc::max \
     [expr {$couplep_right + 1.5 + $trunk_half + $xvar2_cw + 3.46}] \
-    [expr {$couplep_right + 2.2 + $tail2_reach}] \
+    [expr {$couplep_right + 7.2 + $tail2_reach}] \
     [expr {$couplep_right + 3.0 + $xbandsw_cw + 3.43}] \
     [expr {$couplep_right + 2.2 + $pair2_half}] \
     [expr {[dict get $v1 right] + 1.0 + 2.2 + 4 * [mim_half_width $xvar2_cw] + 1.0}]]
@@ -714,34 +794,27 @@ via $left [dict get $p1 db] 2 4
 hwire m4 $trunk1n $left [dict get $p1 db] 0.8
 via $x1 [dict get $p1 s] 2 4
 
-# tail, its switches on the left, and its MIMs below
+# tail, its controls on the left, and its MIM below
 set yt1 [expr {$yp1 - 3.2 - 1.5 - [ring_dy $vco_tail_w] - 0.35}]
-set t1 [tail xtail1 $x1 $yt1 $xtail1_count -1 1 $tail1_switch]
+set t1 [tail xtail1 $x1 $yt1 $xtail1_count $xtail1_dummies -1]
+via $x1 [dict get $t1 s] 2 4
 vwire m4 $x1 [dict get $t1 s] [dict get $p1 s] 0.8
 set ycap [expr {[dict get $t1 bottom] - 1.5}]
 set junction [expr {$x1 - 2.3}]
 set ct_x [expr {$junction + ($vco_tail_ct + 1.86) / 2.0}]
-set cg_x [expr {$junction - ($vco_tail_cg + 1.86) / 2.0}]
 set ct1 [mim xtail1_ct $ct_x [expr {$ycap - ($vco_tail_ct + 0.4) / 2.0}] $vco_tail_ct $vco_tail_ct -1]
-set cg1 [mim xtail1_cg $cg_x [expr {$ycap - ($vco_tail_cg + 0.4) / 2.0}] $vco_tail_cg $vco_tail_cg 1]
-rect m4 [expr {$junction - 0.3}] [expr {[dict get $cg1 bottom] + 0.06}] [expr {$junction + 0.3}] [expr {[dict get $cg1 top] - 0.06}]
 vwire m4 $x1 [expr {[dict get $ct1 top_y2] - 0.5}] [dict get $t1 s] 0.8
-set spine [dict get $t1 spine]
-via $spine [expr {$yt1 + 3.6}] 1 4
-vwire m4 $spine [expr {$ycap + 0.5}] [expr {$yt1 + 3.6}] 0.5
-hwire m4 $spine [expr {[dict get $cg1 top_x1] + 1.0}] [expr {$ycap + 0.5}] 0.5
-vwire m4 [expr {[dict get $cg1 top_x1] + 1.0}] [expr {$ycap - 2.0}] [expr {$ycap + 0.5}] 0.5
-set vss1 [dict get $cg1 contact]
-vwire m2 $vss1 [expr {$ycap - 3.0}] [dict get $t1 vss] 0.4
-via $vss1 [expr {$yt1 - [ring_dy $vco_tail_w]}] 1 2
-via $vss1 [expr {$ycap - 3.0}] 2 3
+
+# switch sources down to the cap's vss plate
+set vss1 [lindex [dict get $t1 vss_xs] 1]
+via $vss1 [dict get $t1 ring_bottom] 2 3
+vwire m3 $vss1 [expr {[dict get $ct1 top] - 1.0}] [dict get $t1 ring_bottom] 0.6
 
 # CORE 2
 
 # right of core 2 the switches' controls drop in a gutter after tail2b's
-set t2_reach [ring_dx $vco_tail_l $xtail2_count]
-set x2b [expr {$x2 + $t2_reach + 0.7 + [ring_dx $vco_tail_l $xtail2b_count]}]
-set outer2b [expr {$x2b + [ring_dx $vco_tail_l $xtail2b_count] + 0.7 + [ring_dx $vco_tail_switch_l 2] + 2.2}]
+set x2b [expr {$x2 + [tail_half $xtail2_count] + 0.7 + [tail_half $xtail2b_count]}]
+set outer2b [expr {$x2b + [tail_reach $xtail2b_count $xtail2b_dummies]}]
 set east2 [tcl::mathfunc::max $outer2b [expr {$x2 + $xbandsw_cw + 3.43 + 0.3}] [expr {$trunk2n + $trunk_half - 3.0}]]
 set bs [band_switch xbandsw $x2 -1.5 $xbandsw_cw $vco_band_switch_sw [expr {$east2 + 2.4}] [expr {$east2 + 3.2}]]
 
@@ -772,11 +845,10 @@ via $x2 [dict get $p2 s] 2 4
 
 # tails side by side, drains and sources strapped together
 set yt2 [expr {$yp2 - 3.2 - 1.5 - [ring_dy $vco_tail_w] - 0.35}]
-set t2 [tail xtail2 $x2 $yt2 $xtail2_count -1 1]
-set t2b [tail xtail2b $x2b $yt2 $xtail2b_count 1 0]
-foreach net {s vss} {
-    hwire m2 [dict get $t2 ${net}_right] [dict get $t2b ${net}_left] [dict get $t2 $net] [dict get $t2 strap]
-}
+set t2 [tail xtail2 $x2 $yt2 $xtail2_count $xtail2_dummies -1]
+set t2b [tail xtail2b $x2b $yt2 $xtail2b_count $xtail2b_dummies 1]
+via $x2 [dict get $t2 s] 2 4
+hwire m2 [dict get $t2 s_right] [dict get $t2b s_left] [dict get $t2 s] [dict get $t2 strap]
 vwire m4 $x2 [dict get $t2 s] [dict get $p2 s] 0.8
 
 # gate nodes leave below the tails
@@ -795,12 +867,11 @@ foreach r [list $rg2p $rg2n] near [list x1 x2] {
     vwire m2 [dict get $r $near] [dict get $r y] $yg 0.3
 }
 
-# tail 2 sources down to the channel, tying the ring on the way
-set vss2 [expr {[dict get $t2 col0] + 2 * ($xtail2_count / 4) * [dict get $t2 pitch]}]
-set vss2_low [expr {$yg + 1.0}]
-vwire m2 $vss2 $vss2_low [dict get $t2 vss] 0.4
-via $vss2 [expr {$yt2 - [ring_dy $vco_tail_w]}] 1 2
-via $vss2 $vss2_low 2 3
+# switch sources down to the channel, from the ring under each switch
+set vss2 [expr {[lindex [dict get $t2 vss_xs] 2] - 2 * [dict get $t2 switch_pitch]}]
+set sw2 [dict get $t2 switch]
+set sw2b [dict get $t2b switch]
+hwire m2 [dict get $sw2 vss_right] [dict get $sw2b vss_left] [dict get $sw2 vss] [dict get $sw2 strap]
 
 # couplers, two between the cores and two right of core 2
 # ccp and ccn are centred on the gate line
@@ -809,8 +880,8 @@ set couplep [coupler xcouplep $couplep_x -1.5 $xcouplep_cx $xcouplep_cy 1]
 set ccp [coupler xccp $ccp_x [coupler_top $xccp_cx $xccp_cy] $xccp_cx $xccp_cy 1]
 set couplen_half [expr {(max($xcouplen_cx, $xcouplen_cy) + 1.86) / 2.0}]
 set ccn_half [expr {(max($xccn_cx, $xccn_cy) + 1.86) / 2.0}]
-set couplen_x [expr {$east2 + 5.0 + $couplen_half}]
-set ccn_x [expr {$couplen_x + $couplen_half + 3.4 + $ccn_half}]
+set couplen_x [expr {$east2 + 10.0 + $couplen_half}]
+set ccn_x [expr {$couplen_x + $couplen_half + 8.4 + $ccn_half}]
 set couplen [coupler xcouplen $couplen_x -1.5 $xcouplen_cx $xcouplen_cy -1]
 set ccn [coupler xccn $ccn_x [coupler_top $xccn_cx $xccn_cy] $xccn_cx $xccn_cy -1]
 
@@ -882,7 +953,7 @@ set bottoms [list [dict get $b bottom] [dict get $couplep cy bottom] [dict get $
     [dict get $ccp cy bottom] [dict get $ccn cy bottom] [dict get $ct1 bottom] \
     [expr {[dict get $rg2p y] - 2 * [dict get $rg2p half_height]}]]
 set ych [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
-set channel_nets {hb_off run_n run hb_on lb_off lb_on vdd vsw vbn vtune}
+set channel_nets {hb_off run_n run hb_on lb_off lb_on vdd vsw vbn vbf iref vtune}
 set channel [dict create]
 set k 0
 foreach net $channel_nets {
@@ -903,17 +974,16 @@ proc tap {x y net {from 2}} {
     vwire m3 $x $line $y 0.4
     via $x $line 2 3
 }
-foreach net {vss vtune vbn vsw vdd} {
+foreach net {vss vtune vbn vsw vdd iref} {
     vwire m3 [dict get $risers $net] [dict get $channel $net] [lindex $line_ys end] [expr {$net eq "vss" ? 1.0 : 0.5}]
     via [dict get $risers $net] [dict get $channel $net] 2 3
 }
-foreach net {vbh vbl iref} {
+foreach net {vbh vbl} {
     vwire m3 [dict get $risers $net] [expr {[dict get $b bottom] + 1.0}] [lindex $line_ys end] 0.5
 }
-foreach {t en en_n} [list $t1 lb_on lb_off $t2 run run_n $t2b lb_on lb_off] {
+foreach {t en} [list $t1 lb_on $t2 run $t2b lb_on] {
     tap {*}[dict get $t en] $en
-    tap {*}[dict get $t vbn] vbn
-    tap {*}[dict get $t en_n] $en_n
+    tap {*}[dict get $t vb] vbf
 }
 foreach {c on} [list $ccp lb_on $couplep hb_on $couplen hb_on $ccn lb_on] {
     tap {*}[dict get $c on] $on
@@ -923,11 +993,7 @@ tap {*}[dict get $bs lb_on] lb_on
 tap {*}[dict get $bs vsw] vsw
 tap [dict get $rg2p x2] [dict get $rg2p y] vdd 1
 tap [dict get $rg2n x1] [dict get $rg2n y] vdd 1
-vwire m3 $vss2 [dict get $channel vss] $vss2_low 0.4
-via $vss2 [dict get $channel vss] 2 3
-set tab [expr {[dict get $ct1 x] + 3.0}]
-vwire m3 $tab [dict get $channel vss] [dict get $ct1 bottom] 1.0
-via $tab [dict get $channel vss] 2 3
+tap $vss2 [dict get $t2 ring_bottom] vss 1
 
 # MIMS WITH VSS BOTTOM PLATES
 # Plates abut in rows, each contact strip facing the next cap's plain side so that the
@@ -945,9 +1011,7 @@ set ct2 [row_cap xtail2_ct $vco_tail_ct $x -1]
 set ct2b [row_cap xtail2b_ct $vco_tail_ct [expr {$x2 + 0.25}] 1]
 rect m3 [dict get $ct2 right] [dict get $ct2 bottom] [dict get $ct2b left] [dict get $ct2 top]
 rect m4 [expr {[dict get $ct2 top_x2] - 0.5}] [dict get $ct2 top_y1] [expr {[dict get $ct2b top_x1] + 0.5}] [dict get $ct2 top_y2]
-set cg2 [row_cap xtail2_cg $vco_tail_cg [expr {[dict get $ct2 left] - $vco_tail_cg - 1.86}] -1]
-set cg2b [row_cap xtail2b_cg $vco_tail_cg [dict get $ct2b right] 1]
-set x [dict get $cg2b right]
+set x [dict get $ct2b right]
 set extras {}
 foreach cap $band_caps {
     lassign $cap name net w
@@ -956,7 +1020,10 @@ foreach cap $band_caps {
 }
 set x_end $x
 
-# decoupling units, the first row around the others
+# decoupling units, the first row around the others, then the tail bias filter's units
+set units {}
+for {set k 1} {$k <= [llength $Xcvt]} {incr k} { lappend units [list xcvt$k vtune] }
+for {set k 1} {$k <= $Xcvbf} {incr k} { lappend units [list xbias_cvbf$k vbf] }
 set cvt_w [tcl::mathfunc::max {*}$Xcvt]
 set cvt_pitch [expr {$cvt_w + 1.86}]
 set bound_left [expr {$xleft + 1.0}]
@@ -964,35 +1031,33 @@ set bound_right [expr {$xright - 1.0}]
 set first_row {}
 set rows {}
 set k 0
-for {set x [expr {[dict get $cg2 left] - $cvt_pitch}]} {$x >= $bound_left && $k < [llength $Xcvt]} {set x [expr {$x - $cvt_pitch}]} {
-    lappend first_row [row_cap xcvt[incr k] $cvt_w $x -1]
+for {set x [expr {[dict get $ct2 left] - $cvt_pitch}]} {$x >= $bound_left && $k < [llength $units]} {set x [expr {$x - $cvt_pitch}]} {
+    lassign [lindex $units $k] name net
+    lappend first_row [list [row_cap $name $cvt_w $x -1] $net]
+    incr k
 }
-for {set x $x_end} {$x + $cvt_pitch <= $bound_right && $k < [llength $Xcvt]} {set x [expr {$x + $cvt_pitch}]} {
-    lappend first_row [row_cap xcvt[incr k] $cvt_w $x 1]
+for {set x $x_end} {$x + $cvt_pitch <= $bound_right && $k < [llength $units]} {set x [expr {$x + $cvt_pitch}]} {
+    lassign [lindex $units $k] name net
+    lappend first_row [list [row_cap $name $cvt_w $x 1] $net]
+    incr k
 }
 lappend rows $first_row
 set ytop [expr {$ybb - $cvt_w - 0.4 - 1.2}]
-while {$k < [llength $Xcvt]} {
+while {$k < [llength $units]} {
     set row {}
-    for {set x $bound_left} {$x + $cvt_pitch <= $bound_right && $k < [llength $Xcvt]} {set x [expr {$x + $cvt_pitch}]} {
-        lappend row [row_cap xcvt[incr k] $cvt_w $x -1 $ytop]
+    for {set x $bound_left} {$x + $cvt_pitch <= $bound_right && $k < [llength $units]} {set x [expr {$x + $cvt_pitch}]} {
+        lassign [lindex $units $k] name net
+        lappend row [list [row_cap $name $cvt_w $x -1 $ytop] $net]
+        incr k
     }
-    rect m3 [dict get [lindex $row 0] left] [expr {$ytop - 0.01}] [dict get [lindex $row end] right] [expr {$ytop + 1.2}]
+    rect m3 [dict get [lindex $row 0 0] left] [expr {$ytop - 0.01}] [dict get [lindex $row end 0] right] [expr {$ytop + 1.2}]
     lappend rows $row
     set ytop [expr {$ytop - $cvt_w - 0.4 - 1.2}]
 }
+set rows_bottom [expr {$ytop + 1.2}]
 
 # tail nodes down on m4, the rest up to the channel
 vwire m4 $x2 [dict get $ct2 top_y2] [dict get $t2 s] 0.8
-foreach {t cap} [list $t2 $cg2 $t2b $cg2b] {
-    set spine [dict get $t spine]
-    set xc [expr {([dict get $cap top_x1] + [dict get $cap top_x2]) / 2.0}]
-    set yj [expr {[dict get $channel vss] - 0.2}]
-    via $spine [expr {[dict get $t y] + 3.6}] 1 4
-    vwire m4 $spine $yj [expr {[dict get $t y] + 3.6}] 0.5
-    hwire m4 $spine $xc $yj 0.5
-    vwire m4 $xc [dict get $cap top_y2] $yj 0.5
-}
 foreach item $extras {
     lassign $item cap net
     set xc [expr {([dict get $cap top_x1] + [dict get $cap top_x2]) / 2.0}]
@@ -1001,28 +1066,90 @@ foreach item $extras {
     vwire m4 $xc [expr {[dict get $cap top_y2] - 0.5}] $line 0.5
 }
 
-# decoupling tops on m5, down from the vtune riser
+# decoupling tops on m5, vtune down from its riser on the left, vbf from the channel's right end
 set xv [dict get $risers vtune]
 set line [dict get $channel vtune]
 box_at $xv $line 1.8 1.8
 paint m4
 via $xv $line 3 5
-set ylow $line
+set xf [expr {$xright - 0.3}]
+via $xf [dict get $channel vbf] 2 5
+set ylow [dict create vtune $line vbf [dict get $channel vbf]]
 foreach row $rows {
-    set y [dict get [lindex $row 0] y]
-    set xs [lmap cap $row {expr {([dict get $cap top_x1] + [dict get $cap top_x2]) / 2.0}}]
-    foreach xc $xs { via $xc $y 4 5 }
-    hwire m5 [expr {$xv - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y 1.6
-    set ylow $y
+    set y [dict get [lindex $row 0 0] y]
+    foreach net {vtune vbf} {
+        set xs {}
+        foreach item $row {
+            lassign $item cap on
+            if {$on eq $net} { lappend xs [expr {([dict get $cap top_x1] + [dict get $cap top_x2]) / 2.0}] }
+        }
+        if {![llength $xs]} { continue }
+        foreach xc $xs { via $xc $y 4 5 }
+        if {$net eq "vtune"} {
+            hwire m5 [expr {$xv - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y 1.6
+        } else {
+            hwire m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$xf + 0.8}] $y 1.6
+        }
+        dict set ylow $net $y
+    }
 }
-vwire m5 $xv [expr {$ylow - 0.8}] [expr {$line + 0.8}] 1.6
+vwire m5 $xv [expr {[dict get $ylow vtune] - 0.8}] [expr {$line + 0.8}] 1.6
+vwire m5 $xf [expr {[dict get $ylow vbf] - 0.8}] [expr {[dict get $channel vbf] + 0.8}] 1.6
+
+# tail bias filter resistor right of the last row if it fits there, else below the rows,
+# its ends up to the channel in m1 above the last row's gate capacitor strap
+set seg [segment $Xrt 40]
+set rt_half [expr {19.5 * 0.83 + 1.0}]
+set last [lindex $rows end end 0]
+set xr [expr {$bound_right - $rt_half}]
+if {$xr - $rt_half >= [dict get $last right] + 1.5} {
+    set yr_end [expr {[dict get $last y] + $Xcmos_w / 2.0 - 0.5}]
+} else {
+    set xr [expr {$xright - 30.0}]
+    set yr_end [expr {$rows_bottom - 1.5}]
+}
+set rt [resistor xbias_rt $xr [expr {$yr_end - $seg / 2.0 + 1.08}] $Xrt 40 -1]
+foreach end {x1 x2} net {iref vbf} {
+    set xe [dict get $rt $end]
+    vwire m1 $xe [dict get $rt y] [dict get $channel $net] 0.3
+    via $xe [dict get $channel $net] 1 2
+}
+
+# gate capacitor rows under the lower MIM rows, sources and drains out left to the vss plates,
+# gates across in m2 to the filter resistor's vbf end
+set xcap [expr {$bound_left + 2.0 + $Xcmos_nf * [pitch $Xcmos_l] / 2.0}]
+set xg_vbf [dict get $rt x2]
+set nets {}
+for {set c 0} {$c <= $Xcmos_nf} {incr c} { lappend nets vss }
+set k 0
+foreach row [lrange $rows 1 $Xcmos_rows] {
+    set yrow [dict get [lindex $row 0 0] y]
+    set m [mos xbias_cmos[incr k] $xcap $yrow $Xcmos_w $Xcmos_l $Xcmos_nf $nets {vss} right]
+    set xv2 [expr {$bound_left - 0.5}]
+    hwire m2 [expr {$xv2 - 0.25}] [dict get $m vss_left] [dict get $m vss] [dict get $m strap]
+    via $xv2 [dict get $m vss] 2 3
+    rect m3 [expr {$xv2 - 0.25}] [expr {[dict get $m vss] - 0.3}] [expr {$bound_left + 0.5}] [expr {[dict get $m vss] + 0.3}]
+    via [dict get $m spine] [dict get $m gate_top] 1 2
+    hwire m2 [dict get $m spine] $xg_vbf [dict get $m gate_top] 0.4
+    via $xg_vbf [dict get $m gate_top] 1 2
+}
 
 # bottom plates of the first row up to the vss line beside each strip
-foreach cap [concat [lindex $rows 0] [list $cg2 $ct2 $ct2b $cg2b] [lmap item $extras {lindex $item 0}]] {
+set strips {}
+foreach cap [concat [lmap item [lindex $rows 0] {lindex $item 0}] [list $ct2 $ct2b] [lmap item $extras {lindex $item 0}]] {
     set xt [expr {[dict get $cap strip] + ([dict get $cap strip] < [dict get $cap x] ? 1.2 : -1.2)}]
     vwire m3 $xt [dict get $channel vss] [dict get $cap top] 0.6
     via $xt [dict get $channel vss] 2 3
+    lappend strips $xt
 }
+
+# core 1's tail cap down to the vss line, clear of the strips below
+foreach offset {3.0 6.0 -3.0 9.0 12.0} {
+    set tab [expr {[dict get $ct1 x] + $offset}]
+    if {[tcl::mathfunc::min {*}[lmap xt $strips {expr {abs($xt - $tab)}}]] >= 2.0} { break }
+}
+vwire m3 $tab [dict get $channel vss] [dict get $ct1 bottom] 1.0
+via $tab [dict get $channel vss] 2 3
 
 # PORTS
 

@@ -195,10 +195,10 @@ def test_fm_terms_per_source():
 
 CORE = """* cells
 .subckt vco_core vdd vss vtune iref run run_n lb_on lb_off hb_on hb_off t1p t1n t2p t2n vbn
-X7 vss xtail2b_vg s2 vss sky130_fd_pr__nfet_01v8 ad=6.96 pd=49.74 as=6.96 ps=49.74 w=40 l=0.5 nf=5
-X12 s2 xtail2_vg vss vss sky130_fd_pr__nfet_01v8 ad=46.4 pd=331.6 as=48.72 ps=348.18
+X7 xtail2b_s vbf s2 vss sky130_fd_pr__nfet_01v8 ad=6.96 pd=49.74 as=6.96 ps=49.74 w=40 l=0.5 nf=5
+X12 s2 vbf xtail2_s vss sky130_fd_pr__nfet_01v8 ad=46.4 pd=331.6 as=48.72 ps=348.18
 + w=320 l=0.5 nf=40
-X17 vss xtail1_vg s1 vss sky130_fd_pr__nfet_01v8 ad=37.12 pd=265.28 as=34.8 ps=248.7 w=240 l=0.5 nf=30
+X17 xtail1_s vbf s1 vss sky130_fd_pr__nfet_01v8 ad=37.12 pd=265.28 as=34.8 ps=248.7 w=240 l=0.5 nf=30
 X42 t2n g2n s2 vss sky130_fd_pr__nfet_01v8 ad=10.56 pd=69.28 as=10.56 ps=69.28 w=64 l=0.15 nf=16
 X49 t1p t1n s1 vss sky130_fd_pr__nfet_01v8 ad=10.56 pd=69.28 as=10.56 ps=69.28 w=64 l=0.15 nf=16
 X53 t1n t1p s1 vss sky130_fd_pr__nfet_01v8 ad=10.56 pd=69.28 as=10.56 ps=69.28 w=64 l=0.15 nf=16
@@ -221,12 +221,12 @@ def test_probe_netlist_breaks_out_the_pins(tmp_path):
     assert probes[2]["tail"].fields.endswith("w=320 l=0.5 nf=40")
 
     lines = (tmp_path / "probe.spice").read_text().splitlines()
-    assert "X17 vss xtail1_vg s1_meter vss" in "\n".join(lines)
+    assert "X17 xtail1_s vbf s1_meter vss" in "\n".join(lines)
     assert any(line.startswith("X49 t1p probe_t1n s1 vss") for line in lines)
     assert "vgate_probe_t1n probe_t1n t1n dc {push_gate_t1n}" in lines
     assert "itail_probe2 s2 vss dc {push_tail2}" in lines
     assert "htail_current1 tail1_current vss vtail_meter1 1" in lines
-    assert any(line.startswith("X7 vss xtail2b_vg s2 vss") for line in lines)
+    assert any(line.startswith("X7 xtail2b_s vbf s2 vss") for line in lines)
     assert lines.index(".ends vco_core") > lines.index("* PUSHING PROBES")
     assert ".subckt vco_ind p n ct sub l=4n" in lines
 

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 20 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=iref}
 C {devices/opin.sym} -200 60 0 0 {name=p4 lab=vbn}
+C {devices/opin.sym} -200 80 0 0 {name=p5 lab=vbf}
 C {devices/opin.sym} -200 100 0 0 {name=p6 lab=vbh}
 C {devices/opin.sym} -200 120 0 0 {name=p7 lab=vbl}
 C {devices/opin.sym} -200 140 0 0 {name=p8 lab=vsw}
@@ -15,18 +16,47 @@ T {REFERENCE} 120 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=ref W=8 L=0.5}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=iref}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=sr}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=vss}
 T {8/0.5, unit of every tail and sink mirror} 245 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rf W=0.35 L=0.85}
-C {devices/lab_pin.sym} 200 350 0 0 {name=l5 lab=iref}
-C {devices/lab_pin.sym} 200 290 0 0 {name=l6 lab=vbn}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l7 lab=vss}
-T {0.35 x 0.85 um, 2 kohm. With the tail gates on it the filter still corners near 25 MHz, and they charge in a few ns after en.} 230 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 540 0 0 {name=cf W=20 L=20}
-C {devices/lab_pin.sym} 200 510 0 0 {name=l8 lab=vbn}
-C {devices/lab_pin.sym} 200 570 0 0 {name=l9 lab=vss}
-T {20 x 20 um, 0.8 pF} 230 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rr W=0.35 L=1}
+C {devices/lab_pin.sym} 200 290 0 0 {name=l33 lab=sr}
+C {devices/lab_pin.sym} 200 350 0 0 {name=l34 lab=xr}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l35 lab=vss}
+T {the tails' 2 kohm unit} 230 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=swr W=2 L=0.15}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l36 lab=xr}
+C {devices/lab_pin.sym} 180 540 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 220 540 0 1 {name=l39 lab=vss}
+T {2/0.15, always on, the tails' switch unit} 245 490 0 0 0.2 0.2 {}
+T {TAIL BIAS FILTER} 120 700 0 0 0.3 0.3 {}
+T {Corner near 8 kHz. The tails keep their gates on vbf and switch their sources, so enable does not pull it.} 120 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 820 0 0 {name=rt W=0.35 L=1004}
+C {devices/lab_pin.sym} 200 790 0 0 {name=l40 lab=iref}
+C {devices/lab_pin.sym} 200 850 0 0 {name=l41 lab=vbf}
+C {devices/lab_pin.sym} 180 820 0 0 {name=l42 lab=vss}
+T {0.35 x 1004 um, 1 Mohm} 230 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1040 0 0 {name=cvbf W=25 L=25 MF=16}
+C {devices/lab_pin.sym} 200 1010 0 0 {name=l43 lab=vbf}
+C {devices/lab_pin.sym} 200 1070 0 0 {name=l44 lab=vss}
+T {sixteen 25 um squares, 20 pF} 230 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1040 0 0 {name=cmos W=1800 L=4 nf=90}
+C {devices/lab_pin.sym} 520 1010 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 480 1040 0 0 {name=l46 lab=vbf}
+C {devices/lab_pin.sym} 520 1070 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 520 1040 0 1 {name=l48 lab=vss}
+T {1800/4 as a gate capacitor, 60 pF under the MIM rows. The tails' switching still kicks vbf by a few mV through their drains and controls, so the filter holds 80 pF in all.} 545 990 0 0 0.2 0.2 {}
+T {BUFFER BIAS} 120 1200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1320 0 0 {name=rf W=0.35 L=0.85}
+C {devices/lab_pin.sym} 200 1350 0 0 {name=l5 lab=iref}
+C {devices/lab_pin.sym} 200 1290 0 0 {name=l6 lab=vbn}
+C {devices/lab_pin.sym} 180 1320 0 0 {name=l7 lab=vss}
+T {0.35 x 0.85 um, 2 kohm} 230 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=cf W=20 L=20}
+C {devices/lab_pin.sym} 200 1510 0 0 {name=l8 lab=vbn}
+C {devices/lab_pin.sym} 200 1570 0 0 {name=l9 lab=vss}
+T {20 x 20 um, 0.8 pF} 230 1490 0 0 0.2 0.2 {}
 T {LADDER, ABOUT 20 uA AND NO ENABLE} 640 -60 0 0 0.3 0.3 {}
 T {The ladder stays on so the varactor gates are settled before start-up.} 640 -35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=17}

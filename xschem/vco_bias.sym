@@ -24,6 +24,9 @@ T {iref} -75 -66 0 0 0.2 0.2 {}
 L 7 100 -20 80 -20 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=vbn dir=out}
 T {vbn} 75 -26 0 1 0.2 0.2 {}
+L 7 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vbf dir=out}
+T {vbf} 75 -6 0 1 0.2 0.2 {}
 L 7 100 20 80 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=vbh dir=out}
 T {vbh} 75 14 0 1 0.2 0.2 {}

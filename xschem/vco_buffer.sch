@@ -55,12 +55,22 @@ T {SINKS} 1160 250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=kp W=48 L=0.5 nf=6}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l21 lab=sp}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l22 lab=vbn}
-C {devices/lab_pin.sym} 1260 350 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1260 350 0 1 {name=l23 lab=kp}
 C {devices/lab_pin.sym} 1260 320 0 1 {name=l24 lab=vss}
 T {six 8/0.5 units of the core reference, 0.6 mA} 1285 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 320 0 0 {name=kn W=48 L=0.5 nf=6}
 C {devices/lab_pin.sym} 1780 290 0 1 {name=l25 lab=sn}
 C {devices/lab_pin.sym} 1740 320 0 0 {name=l26 lab=vbn}
-C {devices/lab_pin.sym} 1780 350 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 1780 350 0 1 {name=l27 lab=kn}
 C {devices/lab_pin.sym} 1780 320 0 1 {name=l28 lab=vss}
 T {matches kp} 1805 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 540 0 0 {name=rkp W=0.35 L=1 mult=6}
+C {devices/lab_pin.sym} 1260 510 0 0 {name=l29 lab=kp}
+C {devices/lab_pin.sym} 1260 570 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1240 540 0 0 {name=l31 lab=vss}
+T {six of the reference's 2 kohm units, as it is degenerated} 1285 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 540 0 0 {name=rkn W=0.35 L=1 mult=6}
+C {devices/lab_pin.sym} 1780 510 0 0 {name=l32 lab=kn}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1760 540 0 0 {name=l34 lab=vss}
+T {matches rkp} 1805 490 0 0 0.2 0.2 {}

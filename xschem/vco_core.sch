@@ -25,6 +25,7 @@ C {devices/lab_pin.sym} 400 90 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 400 110 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 200 90 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l4 lab=vbn}
+C {devices/lab_pin.sym} 400 150 0 1 {name=l5 lab=vbf}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l6 lab=vbh}
 C {devices/lab_pin.sym} 400 190 0 1 {name=l7 lab=vbl}
 C {devices/lab_pin.sym} 400 210 0 1 {name=l8 lab=vsw}
@@ -38,13 +39,12 @@ C {devices/lab_pin.sym} 900 140 0 0 {name=l12 lab=t1p}
 C {devices/lab_pin.sym} 1100 160 0 1 {name=l13 lab=s1}
 C {devices/lab_pin.sym} 1100 180 0 1 {name=l14 lab=vss}
 T {64 um per side, loop gain of 2 at the bottom of the low band at hot corners} 920 50 0 0 0.2 0.2 {}
-C {vco_tail.sym} 1000 450 0 0 {name=xtail1 count=30}
+C {vco_tail.sym} 1000 450 0 0 {name=xtail1 count=30 dummies=9}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l15 lab=s1}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l16 lab=vbn}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l16 lab=vbf}
 C {devices/lab_pin.sym} 900 450 0 0 {name=l17 lab=lb_on}
-C {devices/lab_pin.sym} 900 470 0 0 {name=l18 lab=lb_off}
 C {devices/lab_pin.sym} 1100 450 0 1 {name=l19 lab=vss}
-T {3.0 mA, 30 units of 100 uA} 920 360 0 0 0.2 0.2 {}
+T {3.0 mA, 30 units of 100 uA, 9 balance fingers} 920 360 0 0 0.2 0.2 {}
 C {vco_varactor.sym} 1000 750 0 0 {name=xvar1 count=58 cw=22.5 cf=2}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l20 lab=t1p}
 C {devices/lab_pin.sym} 1100 750 0 1 {name=l21 lab=t1n}
@@ -62,20 +62,18 @@ C {devices/lab_pin.sym} 1600 140 0 0 {name=l29 lab=g2n}
 C {devices/lab_pin.sym} 1800 160 0 1 {name=l30 lab=s2}
 C {devices/lab_pin.sym} 1800 180 0 1 {name=l31 lab=vss}
 T {64 um per side, gm for a loop gain of 2 without lowering the divider ratio much} 1620 50 0 0 0.2 0.2 {}
-C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=40}
+C {vco_tail.sym} 1700 450 0 0 {name=xtail2 count=40 dummies=12}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l32 lab=s2}
-C {devices/lab_pin.sym} 1600 430 0 0 {name=l33 lab=vbn}
+C {devices/lab_pin.sym} 1600 430 0 0 {name=l33 lab=vbf}
 C {devices/lab_pin.sym} 1600 450 0 0 {name=l34 lab=run}
-C {devices/lab_pin.sym} 1600 470 0 0 {name=l35 lab=run_n}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l36 lab=vss}
-T {4.0 mA, loop gain of 2 at the bottom of the high band, drain-source peak under 1.92 V} 1620 360 0 0 0.2 0.2 {}
-C {vco_tail.sym} 1700 750 0 0 {name=xtail2b count=5}
+T {4.0 mA, loop gain of 2 at the bottom of the high band, drain-source peak under 1.92 V, 12 balance fingers} 1620 360 0 0 0.2 0.2 {}
+C {vco_tail.sym} 1700 750 0 0 {name=xtail2b count=5 dummies=2}
 C {devices/lab_pin.sym} 1800 730 0 1 {name=l37 lab=s2}
-C {devices/lab_pin.sym} 1600 730 0 0 {name=l38 lab=vbn}
+C {devices/lab_pin.sym} 1600 730 0 0 {name=l38 lab=vbf}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l39 lab=lb_on}
-C {devices/lab_pin.sym} 1600 770 0 0 {name=l40 lab=lb_off}
 C {devices/lab_pin.sym} 1800 750 0 1 {name=l41 lab=vss}
-T {0.5 mA more for gain in the low band} 1620 660 0 0 0.2 0.2 {}
+T {0.5 mA more for gain in the low band, 2 balance fingers} 1620 660 0 0 0.2 0.2 {}
 C {vco_varactor.sym} 1700 1050 0 0 {name=xvar2 count=26 cw=15.1 cf=7.45}
 C {devices/lab_pin.sym} 1800 1030 0 1 {name=l42 lab=t2p}
 C {devices/lab_pin.sym} 1800 1050 0 1 {name=l43 lab=t2n}
