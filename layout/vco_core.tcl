@@ -42,7 +42,7 @@ set vco_tail_w 8
 set vco_tail_l 0.5
 set vco_tail_switch_l 0.15
 set vco_tail_switch_w 2
-set vco_tail_r 1
+set vco_tail_r 3
 set vco_tail_ct 20
 set vco_varactor_w 5
 set vco_varactor_l 0.5

@@ -19,11 +19,11 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=sr}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=vss}
 T {8/0.5, unit of every tail and sink mirror} 245 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rr W=0.35 L=1}
+C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rr W=0.35 L=3}
 C {devices/lab_pin.sym} 200 290 0 0 {name=l33 lab=sr}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l34 lab=xr}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l35 lab=vss}
-T {the tails' 2 kohm unit} 230 270 0 0 0.2 0.2 {}
+T {the tails' 4 kohm unit} 230 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=swr W=2 L=0.15}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l36 lab=xr}
 C {devices/lab_pin.sym} 180 540 0 0 {name=l37 lab=vdd}

@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} 1740 320 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 1780 350 0 1 {name=l27 lab=kn}
 C {devices/lab_pin.sym} 1780 320 0 1 {name=l28 lab=vss}
 T {matches kp} 1805 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 540 0 0 {name=rkp W=0.35 L=1 mult=6}
+C {sky130_fd_pr/res_high_po.sym} 1260 540 0 0 {name=rkp W=0.35 L=3 mult=6}
 C {devices/lab_pin.sym} 1260 510 0 0 {name=l29 lab=kp}
 C {devices/lab_pin.sym} 1260 570 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1240 540 0 0 {name=l31 lab=vss}
-T {six of the reference's 2 kohm units, as it is degenerated} 1285 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 540 0 0 {name=rkn W=0.35 L=1 mult=6}
+T {six of the reference's 4 kohm units, as it is degenerated} 1285 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 540 0 0 {name=rkn W=0.35 L=3 mult=6}
 C {devices/lab_pin.sym} 1780 510 0 0 {name=l32 lab=kn}
 C {devices/lab_pin.sym} 1780 570 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1760 540 0 0 {name=l34 lab=vss}

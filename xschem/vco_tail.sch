@@ -15,11 +15,11 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=vb}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=s}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=vss}
 T {count fingers of 8/0.5, the reference unit in vco_bias} 245 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rs W=0.35 L=1 mult=\{count\}}
+C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=rs W=0.35 L=3 mult=\{count\}}
 C {devices/lab_pin.sym} 200 290 0 0 {name=l5 lab=s}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l6 lab=x}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l7 lab=vss}
-T {2 kohm a finger, gm Rs near 2, so the tail's own flicker noise falls about 10 dB} 230 270 0 0 0.2 0.2 {}
+T {4 kohm a finger, gm Rs near 3.5, so the tail's own flicker noise falls about 13 dB at 0.4 V of headroom} 230 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=sw W=\{2*count\} L=0.15 nf=\{count\}}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l8 lab=x}
 C {devices/lab_pin.sym} 180 540 0 0 {name=l9 lab=en}

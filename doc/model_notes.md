@@ -9,7 +9,7 @@ The model solves each tuning point from the core's fundamental admittance at the
 - A deck forces a differential sinusoid of peak A and frequency f across the oscillating tank (t1p to t1n in the low band, t2p to t2n in the high band) with an ideal voltage source. The macro's own inductors stay in place, so the common mode is set by the centre tap and the source sees the inductor exactly as the transistors do. In the low band tank 2 keeps its inductor and follows core 2's drive.
 - The fundamental of the source's current over six whole cycles gives Y1 = I1/V1 of everything across the tank, inductor included. The oscillation sits where Y1 = 0. The real part sets the amplitude and the imaginary part the frequency.
 - A·Re(Y1) and f·Im(Y1) are fitted as planes in A and f² from three forced runs, which is exact for a limiting pair and an LC tank, and the root is taken. A point needs two to four such steps (one ngspice call of three 8 to 9 ns transients each).
-- Every floating node is brought to its settled mean before the window. A node whose only DC path is its bias resistor (the varactor gates, core 2's gates, the switch nodes of an open switch) settles where that resistor carries no mean current, so a filtered servo holds its mean on its bias node for the first 5 ns and then lets go. A conducting switch rectifies the swing between its two nodes, so only their common mode is servoed and the channel sets their difference. In the high band at tt and vtune 1.0 V the coupling switch holds its Cy side 0.11 V under its Cx side within 3 ns, and the difference stays within 2 mV for 11 ns after the servo lets go.
+- Every floating node is brought to its settled mean before the window. A node whose only DC path is its bias resistor (the varactor gates, core 2's gates, the switch nodes of an open switch) settles where that resistor carries no mean current, so a filtered servo holds its mean on its bias node for the first 5 ns and then lets go. A conducting switch joins its two nodes, so only their common mode is servoed and the channel sets their difference. With each coupling switch's gate fed through 50 kohm the switch stays on over the whole cycle, and the difference between its two sides stayed under 20 mV in the schematic tuning runs, against 75 to 160 mV with the gate tied to its control.
 - The logic and the fixture's drivers are replaced by DC levels of the mode table in this deck only, which halves its run time. The forced source shorts the tank's harmonics, so their second-order frequency shift is left out.
 
 The bias-point tank of the earlier model is kept as the fine-grid curve between the tuning points. Each band's tank is probed with a differential AC current at the bias point, and the tank capacitance with the varactors' describing function and the pair's compression gives a frequency every 50 mV. That curve is scaled by the ratio of the large-signal solves to it, interpolated between the eight tuning points, and gives Kvco and the vtune of each carrier. The large-signal solve is then run at that vtune once more.
@@ -29,7 +29,7 @@ FM terms. A slow source n moves the frequency quasi-statically, so its phase noi
 
 | Source | K_n | S_n |
 |---|---|---|
-| running tail current | df/dI from a DC current across the tail (tail node to vss), ±20 µA | the tail device's whole drain current in circuit (reference diode, mirror, vbn filter and gate switches included), `.noise` through a 0 V meter in its drain |
+| running tail current | df/dI from a DC current across the tail (tail node to vss), ±20 µA | the tail device's whole drain current in circuit (reference diode, its filter, the degeneration and the source switch included), `.noise` through a 0 V meter in its drain |
 | each pair device's gate | df/dV from a DC source in series with that gate, ±10 mV | a copy of the device held at its in-circuit bias by ideal sources, drain-current noise over gm² |
 | each varactor gate node | half the large-signal dC/dV of its group, turned into frequency | `.noise` at the node |
 
