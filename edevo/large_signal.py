@@ -29,11 +29,8 @@ SERVO_FILTER_S = 0.25e-9  # time constant of each of the servo's two filter pole
 
 # FLOATING NODES
 # Every node below has one DC path, a bias resistor, so in steady oscillation its mean sits where
-# that resistor carries no mean current. A conducting switch joins two such nodes and rectifies
-# the swing between them, so only their common mode is servoed and the channel itself sets
-# their difference. In the high band at tt and vtune 1.0 V the coupling switch holds its Cy side
-# 0.11 V under its Cx side within 3 ns, and the difference stays within 2 mV for 11 ns after the
-# servos let go.
+# that resistor carries no mean current. A conducting switch joins two such nodes, so only their
+# common mode is servoed and the channel itself sets their difference.
 CORE_GATES = ("g2p", "g2n")
 SWITCH_PAIRS = {  # nodes of each switch, and the band in which it conducts
     ("xcouplep_sx", "xcouplep_sy"): 1,
