@@ -29,6 +29,7 @@ FIGURES = (
     ("tune", "vout_min_mvppd", "output_swing"),
     ("tune", "stress_max_v", "device_stress"),
     ("tune", "idd_max_ma", "supply_current"),
+    ("tune", "settle_drift_max_pct", "tuning_settle"),
     ("startup", "t90_ns", "startup"),
     ("loop_gain", "loop_gain_low", "loop_gain"),
     ("loop_gain", "loop_gain_high", "loop_gain"),
@@ -295,7 +296,8 @@ def crossings_section(corners, rows, names):
         corner = corners[name]
         out.append(f"| {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
                    f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
-    out += ["", "Each crossing runs the tuning bench (eight points per band), the start-up bench "
+    out += ["", "Each crossing runs the tuning bench (eight points per band and one 300 ns run per "
+            "band for the drift), the start-up bench "
             "(each band at vtune 0.2 and 1.6 V, 200 ns from en) and the loop-gain bench (AC, "
             "bottom of each band), one `signoff sim crossings/vco_crossings.toml BENCH --corner "
             "CORNER` per bench and corner, started by `make crossings`. " + provenance(runs), ""]
@@ -335,7 +337,8 @@ def crossings_section(corners, rows, names):
         out += ["The post scripts printed these lines besides their figures:", ""] + notes + [""]
 
     out += ["### Not run at the crossings", "",
-            "- The mode bench (settling after en and band changes) and the mismatch bench "
+            "- The mode bench (settling of the tone and of the tails' currents after en and band "
+            "changes) and the mismatch bench "
             "(eight samples at tt), which CI runs at its own corners only.",
             "- The varactor gate noise and buffer benches.",
             "- The model (phase noise and model agreement), which CI runs at its own corners only.",
@@ -353,8 +356,10 @@ def kvco_section(rows):
            "between two of its points can stay hidden. The fine sweep (`make kvco-fine`, the "
            "bench kvco_fine of crossings/vco_crossings.toml) steps vtune by 50 mV from 0.2 to "
            "1.6 V, 29 points in each band, at tt and ss_cold. It has the tuning bench's "
-           "surroundings, kick, vtune hold and 30 ns transient at a 4 ps largest step, and "
-           "measures each point's output frequency over the last 14 ns. The slope of the same "
+           "surroundings, kick and vtune hold, runs each point 30 ns at a 4 ps largest step and "
+           "measures its output frequency over the last 14 ns. It has none of the tuning "
+           "bench's start servos and keepers, so its points are not settled as the tuning "
+           "bench's 70 ns points are, and only its slopes are compared. The slope of the same "
            "run on every fourth point (the tuning bench's eight) is listed beside it. "
            + provenance(runs), "",
            "| Corner | Band | Steepest 50 mV slope (GHz/V) | Between (V) | "

@@ -44,7 +44,7 @@ The loop-gain bench (`benches/loop_gain.spice`) injects an AC current across one
 
 ## Layout
 
-The core is drawn by `layout/vco_core.tcl` (`make layout`), which places the kit's Magic device generators and joins them with straight metal. The pairs are common-centroid rows (A B B A) with dummies, every varactor finger's gate is contacted at both ends, and each varactor array sits under its series MIM columns with its folded 1 Mohm resistors. Tank nets leave on metal 4. The tails and the reference diode sit in separate rows rather than interdigitated, and the fixed MIM across each tank is one unit rather than two halves of opposite orientation. Each tail's resistor units lie in a row under it, with its source switch below them and its balance device beside it on the control side. The bias filter's MIM units follow the vtune decoupling in the rows below the control channel, the gate capacitor lies under them in three rows, and the 1 Mohm snake sits beside the last row. Core 1's two halves are not mirror images: t1n reaches its Cc coupler, right of core 2, over a long metal 5 crossing and carries 487.8 fF of wiring against 442.1 fF on t1p in the merged extraction, while t2p and t2n are within 0.5%.
+The core is drawn by `layout/vco_core.tcl` (`make layout`), which places the kit's Magic device generators and joins them with straight metal. The pairs are common-centroid rows (A B B A) with dummies, every varactor finger's gate is contacted at both ends, and each varactor array sits under its series MIM columns with its folded 1 Mohm resistors. Tank nets leave on metal 4. The tails and the reference diode sit in separate rows rather than interdigitated, and the fixed MIM across each tank is one unit rather than two halves of opposite orientation. Each tail's resistor units lie in a row under it, with its source switch below them and its balance device beside it on the control side. The bias filter's MIM units follow the vtune decoupling in the rows below the control channel, the gate capacitor lies under them in three rows, and the 1 Mohm snake sits beside the last row. Core 1's two halves are not mirror images: t1n reaches its Cc coupler, right of core 2, over a long metal 5 crossing and carries 488.2 fF of wiring against 442.3 fF on t1p in the merged extraction, while t2p and t2n are within 0.5%.
 
 signoff extracts the layout (capacitance only), and `scripts/merge_fingers.py` merges Magic's one device a finger back into multi-finger devices with summed widths and junction areas, keeping every extracted capacitor. Every transistor row of `signoff/vco.toml` simulates that netlist, and `signoff/vco_core.toml` holds the drawn core's DRC, LVS and the loop-gain row on it.
 

@@ -26,17 +26,17 @@ The macro uses the kit's 1.8 V devices, rated at 1.95 V. The project's device_st
 
 | Pin or condition | Limit | Basis |
 |---|---|---|
-| vdd | 1.89 V | Not characterised above the operating range. At 1.89 V (ff_hot, extracted) the largest device voltage is already 1.903 V against 1.95 V. |
+| vdd | 1.89 V | Not characterised above the operating range. At 1.89 V (ff_hot, extracted) the largest device voltage is already 1.907 V against 1.95 V. |
 | vtune, lowest | about 0.08 V | Below it a varactor's gate-source voltage passes 1.95 V. This is the design review's hand figure and was not simulated. |
 | vtune, highest | 1.6 V | Not characterised above the operating range. |
 | iref | 100 uA | Not characterised at other currents. |
 | en, band | 0 V to vdd | Standard-cell inputs on 1.8 V devices. Not characterised outside the rails. |
-| outp, outn | none given | The outputs were not characterised against an external source. The largest buffer device voltage is 1.26 V (ss_cold, buffer bench with 0.7 V input peaks, schematic). |
+| outp, outn | none given | The outputs were not characterised against an external source. The largest buffer device voltage is 1.22 V (ss_cold, buffer bench with 0.7 V input peaks, schematic). |
 | temperature | -40 to 85 C | Not characterised outside the specification's corners. |
 
 ## Modes
 
-The control logic decodes en and band into run, lb_on and hb_on and their complements (run_n, lb_off, hb_off). A tail is turned off by pulling its mirror gate low, so no switch sits in a current path. The bias ladder has no enable and stays on in every mode, so the varactor gate nodes are settled when en rises.
+The control logic decodes en and band into run, lb_on and hb_on and their complements (run_n, lb_off, hb_off). Every tail keeps its gate on a bias filtered from iref far below 1 MHz and is turned off by a switch in its source, so enable and band changes never move the tail gates. The bias ladder and the reference have no enable and stay on in every mode, so the varactor gate nodes and the tail bias are settled when en rises. The switches that couple core 2's gates have their gates fed from the control through 50 kohm, so that they stay on over the whole cycle.
 
 | en | band | run, lb_on, hb_on | Oscillating core | Switches | Tails | Output |
 |---|---|---|---|---|---|---|
@@ -44,11 +44,11 @@ The control logic decodes en and band into run, lb_on and hb_on and their comple
 | 1 | 0 | 1, 1, 0 | core 1 | Cc closed (tank 1 drives core 2's gates), Csw closed across tank 2, core 2's cross-coupling (Cx, switch, Cy) open | core 1 3.0 mA, core 2 4.5 mA | low band from tank 2, with core 2 as a tuned amplifier |
 | 1 | 1 | 1, 0, 1 | core 2 | core 2's cross-coupling closed, Cc and Csw open | core 1 off, core 2 4.0 mA | high band from tank 2 |
 
-The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run signoff/vco.toml`, extracted core, vtune 0.9 V) the output reaches and keeps 90% of its final swing and stays within 1% of its final frequency 24.9 ns after en rises into the high band, 38.0 ns after a change to the low band and 1.4 ns after the return to the high band at tt. The slowest event at any corner is the change to the low band at ss_cold (44.5 ns). With en low the macro draws 20.4 uA at tt, 17.9 uA at ss_cold and 23.7 uA at ff_hot, most of it in the bias ladder, and the residue at the output is at most 8.0 mVppd.
+The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run signoff/vco.toml`, extracted core, vtune 0.9 V) the output reaches and keeps 90% of its final swing and stays within 1% of its final frequency 7.4 ns after en rises into the high band, 9.0 ns after a change to the low band and 4.7 ns after the return to the high band at tt. The slowest event at any corner is the change to the low band at ss_cold (12.4 ns). Each running tail's current is within 1% of its settled value at most 5.8 ns (tt), 8.9 ns (ss_cold) and 4.7 ns (ff_hot) after en and each band change, with the tail bias's remaining offset counted (bench notes). With en low the macro draws 20.6 uA at tt, 18.2 uA at ss_cold and 23.9 uA at ff_hot, most of it in the bias ladder, and the residue at the output is at most 1.9 mVppd.
 
 ## Results
 
-Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit cd6194c, unless its source says otherwise.
+Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit ffbe536, unless its source says otherwise.
 
 | Corner | Process | vdd | Temperature | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -69,54 +69,59 @@ Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps, and every
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| band_low_edge | at most 2.40 GHz | 2.279 | 2.353 | 2.228 | extracted | met |
-| band_high_edge | at least 3.25 GHz | 3.435 | 3.516 | 3.346 | extracted | met |
-| band_overlap | at least 1% | 3.44 | 2.24 | 4.81 | extracted | met |
-| kvco | at most 1.2 GHz/V | 0.893 | 0.925 | 0.823 | extracted | met |
-| output_swing | at least 400 mVppd | 828.7 | 803.6 | 823.1 | extracted | met |
-| output_swing_mismatch | at least 400 mVppd, 8 samples at tt | 826.8 to 860.6 | | | extracted | met |
-| supply_current | at most 12 mA, at tt | 8.97 | | | extracted | met |
-| startup | at most 200 ns | 49.1 | 60.5 | 48.5 | extracted | met |
-| function_typical | at most 200 ns, at tt | 38.0 | | | extracted | met |
-| function | at most 200 ns | 38.0 | 44.5 | 37.8 | extracted | met |
-| phase_noise_2g5 | at most -108 dBc/Hz | -109.30 | -117.07 | -104.91 | model | unmet at ff_hot |
-| phase_noise_3g125 | at most -108 dBc/Hz | -97.73 | -110.59 | -93.90 | model | unmet at tt and ff_hot |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -97.73 | -110.59 | -93.90 | model | unmet |
-| model_agreement | at most 1.5% | 0.233 | 0.401 | 0.113 | model against extracted | met |
+| band_low_edge | at most 2.40 GHz | 2.282 | 2.350 | 2.232 | extracted | met |
+| band_high_edge | at least 3.25 GHz | 3.429 | 3.493 | 3.362 | extracted | met |
+| band_overlap | at least 1% | 2.44 | 1.42 | 3.75 | extracted | met |
+| kvco | at most 1.2 GHz/V | 0.895 | 0.939 | 0.832 | extracted | met |
+| output_swing | at least 400 mVppd | 802.0 | 816.7 | 788.9 | extracted | met |
+| output_swing_mismatch | at least 400 mVppd, 8 samples at tt | 783.4 to 818.9 | | | extracted | met |
+| supply_current | at most 12 mA, at tt | 8.82 | | | extracted | met |
+| startup | at most 200 ns | 8.13 | 9.52 | 8.32 | extracted | met |
+| function_typical | at most 200 ns, at tt | 8.99 | | | extracted | met |
+| function | at most 200 ns | 8.99 | 12.41 | 7.72 | extracted | met |
+| phase_noise_2g5 | at most -108 dBc/Hz | -116.08 | -116.98 | -115.31 | model | met |
+| phase_noise_3g125 | at most -108 dBc/Hz | -113.47 | -114.42 | -112.74 | model | met |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.47 | -114.42 | -112.74 | model | met at ss_cold only |
+| model_agreement | at most 1.5% | 0.095 | 0.092 | 0.099 | model against extracted | met |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | logic_routing | 0 violations | 0 | | | routed logic | met |
 | logic_slack | at least 0 ns | 0.2975 | | | routed logic | met |
 
-The weakest output is always the low band at vtune 0.2 V, where tank 2 sits furthest above the low-band signal. Start-up is slowest in the low band at vtune 0.2 V (at most 60.5 ns, against 30.7 ns for the high band). The phase-noise rows are discussed below. The model's frequency, solved from the extracted core's fundamental admittance at the oscillation amplitude, lies within 0.41% of the settled tuning points at every corner. The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
+The weakest output is the low band at vtune 0.2 V at tt and ff_hot, where tank 2 sits furthest above the low-band signal. Start-up from noise takes under 10 ns at every corner, because the tail gates sit at their bias before en rises and only the source switches close. The band overlap is thinnest at ss_cold (1.42% against 1%). The phase-noise rows are met with at least 4.7 dB of margin and are discussed below. The model's frequency, solved from the extracted core's fundamental admittance at the oscillation amplitude, lies within 0.10% of the settled tuning points at every corner. The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
 
 ### Project rows
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| device_stress | at most 1.95 V | 1.817 | 1.805 | 1.902 | extracted | met |
-| tuning_settle | at most 0.05% | 0.0048 | 0.0329 | 0.0018 | extracted | met |
-| loop_gain | at least 2 | 2.46 | 2.63 | 2.24 | extracted | met |
+| device_stress | at most 1.95 V | 1.820 | 1.733 | 1.907 | extracted | met |
+| tail_settle | at most 200 ns | 5.76 | 8.93 | 4.73 | extracted | met |
+| tuning_settle | at most 0.05% | 0.0091 | 0.0149 | 0.0048 | extracted | met |
+| loop_gain | at least 2 | 2.43 | 2.65 | 2.21 | extracted | met |
 | varactor_gate_noise | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | schematic | met |
-| divider_headroom | at least 0 V | 0.239 | 0.045 | 0.373 | schematic | met |
+| divider_headroom | at least 0 V | 0.235 | 0.043 | 0.374 | schematic | met |
 
-The loop gain is the small-signal figure of each core at the bottom of its band, with the varactors' estimated series resistance included. Core 2's loop gain in the high band is 2.59 at tt, 2.63 at ss_cold and 2.40 at ff_hot. The design review asks for 2.5 there in its band-switch item, so that item stays open. The varactor gate noise holds with little margin, because array 2 is small and puts little capacitance on each gate node to filter its 1 Mohm resistor. The divider keeps only 45 mV of headroom at ss_cold.
+The loop gain is the small-signal figure of each core at the bottom of its band, with the varactors' estimated series resistance included. Core 2's loop gain in the high band is 2.60 at tt, 2.65 at ss_cold and 2.40 at ff_hot. The design review asks for 2.5 there in its band-switch item, so that item stays open. The varactor gate noise holds with little margin, because array 2 is small and puts little capacitance on each gate node to filter its 1 Mohm resistor. The divider keeps only 43 mV of headroom at ss_cold.
 
 ### Other figures
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| supply current, worse band, largest over vtune (mA) | 8.97 | 8.90 | 9.08 | extracted |
-| supply current with en low (uA) | 20.4 | 17.9 | 23.7 | extracted |
-| output common mode, lowest over vtune (V) | 1.150 | 0.986 | 1.305 | extracted |
-| start-up to 90%, low band, high band (ns) | 49.1, 25.4 | 60.5, 30.7 | 48.5, 24.3 | extracted |
-| loop gain, core 1, core 2 | 2.46, 2.59 | 2.74, 2.63 | 2.24, 2.40 | extracted |
-| vtune ripple at twice the tank frequency, largest (mVpp) | 14.0 | 14.0 | 13.8 | extracted |
-| buffer gain at 2.4 GHz, 3.25 GHz, 0.65 Vppd in | 0.906, 0.873 | 0.920, 0.891 | 0.889, 0.852 | schematic |
-| buffer supply current (mA) | 1.21 | 1.19 | 1.23 | schematic |
-| divider tail current (mA) | 0.401 | 0.384 | 0.412 | schematic |
+| supply current, worse band, largest over vtune (mA) | 8.82 | 8.73 | 8.89 | extracted |
+| supply current with en low (uA) | 20.6 | 18.2 | 23.9 | extracted |
+| output common mode, lowest over vtune (V) | 1.146 | 0.985 | 1.300 | extracted |
+| start-up to 90%, low band, high band, vtune 0.2 V (ns) | 7.60, 8.13 | 9.52, 9.35 | 7.98, 8.32 | extracted |
+| loop gain, core 1, core 2 | 2.43, 2.60 | 2.72, 2.65 | 2.21, 2.40 | extracted |
+| gate drive of core 2, smallest, high band, low band | 0.771, 0.591 | 0.707, 0.554 | 0.794, 0.619 | extracted |
+| vtune ripple at twice the tank frequency, largest (mVpp) | 15.7 | 15.8 | 13.9 | extracted |
+| tail currents, core 1, core 2 in the high band (mA) | 2.99, 3.99 | 2.97, 3.95 | 3.01, 4.01 | model, bias point |
+| buffer gain at 2.4 GHz, 3.25 GHz, 0.65 Vppd in | 0.909, 0.879 | 0.917, 0.888 | 0.893, 0.860 | schematic |
+| buffer supply current (mA) | 1.30 | 1.25 | 1.32 | schematic |
+| divider tail current (mA) | 0.400 | 0.383 | 0.412 | schematic |
 | divider input capacitance per side at 3 GHz (fF) | 11.4 | 11.7 | 11.1 | schematic |
-| largest buffer device voltage (V) | 1.21 | 1.26 | 1.18 | schematic |
+| largest buffer device voltage (V) | 1.21 | 1.22 | 1.20 | schematic |
+
+The gate drive is the fundamental of core 2's differential gate swing over that of the tank that drives it, at the weakest tuning point of each band.
 
 ## Tuning port
 
@@ -126,18 +131,18 @@ The tune bench gives the output frequency at each tuning point (GHz, extracted).
 
 | vtune (V) | tt low | tt high | ss_cold low | ss_cold high | ff_hot low | ff_hot high |
 |---|---|---|---|---|---|---|
-| 0.2 | 2.279 | 2.925 | 2.353 | 3.000 | 2.228 | 2.850 |
-| 0.4 | 2.376 | 2.990 | 2.484 | 3.089 | 2.297 | 2.897 |
-| 0.6 | 2.530 | 3.089 | 2.669 | 3.217 | 2.419 | 2.974 |
-| 0.8 | 2.708 | 3.204 | 2.842 | 3.339 | 2.583 | 3.075 |
-| 1.0 | 2.858 | 3.303 | 2.967 | 3.428 | 2.747 | 3.177 |
-| 1.2 | 2.962 | 3.373 | 3.042 | 3.483 | 2.875 | 3.259 |
-| 1.4 | 3.013 | 3.417 | 3.064 | 3.510 | 2.955 | 3.315 |
-| 1.6 | 3.026 | 3.435 | 3.067 | 3.515 | 2.987 | 3.346 |
-| steepest slope (GHz/V) | 0.893 | 0.575 | 0.924 | 0.640 | 0.823 | 0.510 |
-| shallowest slope (GHz/V) | 0.063 | 0.093 | 0.012 | 0.027 | 0.161 | 0.155 |
+| 0.2 | 2.282 | 2.947 | 2.350 | 3.013 | 2.232 | 2.881 |
+| 0.4 | 2.379 | 3.010 | 2.483 | 3.096 | 2.302 | 2.928 |
+| 0.6 | 2.534 | 3.102 | 2.671 | 3.209 | 2.425 | 3.004 |
+| 0.8 | 2.713 | 3.207 | 2.844 | 3.319 | 2.591 | 3.102 |
+| 1.0 | 2.861 | 3.300 | 2.969 | 3.404 | 2.756 | 3.199 |
+| 1.2 | 2.962 | 3.368 | 3.038 | 3.460 | 2.882 | 3.277 |
+| 1.4 | 3.009 | 3.411 | 3.054 | 3.488 | 2.959 | 3.332 |
+| 1.6 | 3.019 | 3.429 | 3.056 | 3.493 | 2.989 | 3.362 |
+| steepest slope (GHz/V) | 0.895 | 0.525 | 0.939 | 0.561 | 0.832 | 0.490 |
+| shallowest slope (GHz/V) | 0.051 | 0.090 | 0.008 | 0.027 | 0.146 | 0.150 |
 
-The steepest slope lies between 0.4 and 0.8 V in every band and corner, and the slope collapses above 1.2 V, most at ss_cold. Near 1.6 V the slope is 3 to 77 times smaller than the steepest slope of the same band and corner, so a loop that parks vtune there sees much less gain. Every corner covers 2.40 GHz in the low band and 3.25 GHz in the high band, but no single band covers 2.987 to 3.000 GHz at all three corners, because the low band tops out at 2.987 GHz at ff_hot and the high band starts at 3.000 GHz at ss_cold. The band for a carrier near 3 GHz must therefore be chosen per part, for example by a calibration, and not by a fixed frequency threshold. The fine vtune sweep in the crossing notes, run outside CI, finds local slopes somewhat steeper than this eight-point grid.
+The steepest slope lies between 0.4 and 0.8 V in every band and corner, and the slope collapses above 1.2 V, most at ss_cold. Near 1.6 V the slope is 3 to 117 times smaller than the steepest slope of the same band and corner, so a loop that parks vtune there sees much less gain. Every corner covers 2.40 GHz in the low band and 3.25 GHz in the high band, but no single band covers 2.989 to 3.013 GHz at all three corners, because the low band tops out at 2.989 GHz at ff_hot and the high band starts at 3.013 GHz at ss_cold. The band for a carrier near 3 GHz must therefore be chosen per part, for example by a calibration, and not by a fixed frequency threshold. The fine vtune sweep in the crossing notes, run outside CI, finds local slopes somewhat steeper than this eight-point grid.
 
 ### Kvco at the carriers, dynamic Kvco and pin capacitance
 
@@ -145,22 +150,22 @@ Each varactor's gate is AC-coupled to its tank and biased from the ladder throug
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| 2.5 GHz, low band: vtune (V) | 0.566 | 0.423 | 0.703 | model |
-| static Kvco (GHz/V) | 0.826 | 0.768 | 0.837 | model |
-| dynamic to static Kvco ratio | 0.778 | 0.747 | 0.800 | model |
-| dynamic Kvco (GHz/V) | 0.642 | 0.574 | 0.669 | model |
-| vtune pin capacitance at 1 MHz (pF) | 27.04 | 25.14 | 29.08 | model |
-| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -124.67 | -125.31 | -124.56 | model |
-| 3.125 GHz, high band: vtune (V) | 0.676 | 0.478 | 0.901 | model |
-| static Kvco (GHz/V) | 0.576 | 0.637 | 0.505 | model |
-| dynamic to static Kvco ratio | 0.769 | 0.728 | 0.795 | model |
-| dynamic Kvco (GHz/V) | 0.443 | 0.464 | 0.401 | model |
-| vtune pin capacitance at 1 MHz (pF) | 26.25 | 24.68 | 27.69 | model |
-| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -127.80 | -126.93 | -128.95 | model |
+| 2.5 GHz, low band: vtune (V) | 0.561 | 0.424 | 0.695 | model |
+| static Kvco (GHz/V) | 0.832 | 0.811 | 0.842 | model |
+| dynamic to static Kvco ratio | 0.777 | 0.752 | 0.799 | model |
+| dynamic Kvco (GHz/V) | 0.647 | 0.610 | 0.673 | model |
+| vtune pin capacitance at 1 MHz (pF) | 27.10 | 25.15 | 29.16 | model |
+| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -124.61 | -124.83 | -124.50 | model |
+| 3.125 GHz, high band: vtune (V) | 0.641 | 0.456 | 0.840 | model |
+| static Kvco (GHz/V) | 0.515 | 0.544 | 0.508 | model |
+| dynamic to static Kvco ratio | 0.762 | 0.714 | 0.791 | model |
+| dynamic Kvco (GHz/V) | 0.393 | 0.388 | 0.402 | model |
+| vtune pin capacitance at 1 MHz (pF) | 26.51 | 24.87 | 28.14 | model |
+| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -128.77 | -128.30 | -128.90 | model |
 
-The pin capacitance is the 20 pF of decoupling inside the core plus the varactor arrays, with the bench's 2 kohm tuning source taken out. With that 2 kohm it makes a pole near 3 MHz (by hand), which the loop filter must allow for. The varactors also pump the tuning line at twice the tank frequency, and behind the bench's 2 kohm the vtune pin carries up to 14.0 mVpp of ripple (tt and ss_cold, extracted). The spur this gives was not computed.
+The pin capacitance is the 20 pF of decoupling inside the core plus the varactor arrays, with the bench's 2 kohm tuning source taken out. With that 2 kohm it makes a pole near 3 MHz (by hand), which the loop filter must allow for. The varactors also pump the tuning line at twice the tank frequency, and behind the bench's 2 kohm the vtune pin carries up to 15.8 mVpp of ripple (ss_cold, extracted). The spur this gives was not computed.
 
-The tuning-noise sensitivity is the phase noise at 1 MHz that a white 1 nV/rtHz on vtune gives through the static Kvco. For another density, add 20·log10 of it in nV/rtHz. Because 1 MHz lies above the doublets, the dynamic Kvco would give 1.9 to 2.8 dB less (by hand, from the ratios above). The phase-noise estimate below takes the tuning source as noiseless, so the loop filter's own noise must be added to it.
+The tuning-noise sensitivity is the phase noise at 1 MHz that a white 1 nV/rtHz on vtune gives through the static Kvco. For another density, add 20·log10 of it in nV/rtHz. Because 1 MHz lies above the doublets, the dynamic Kvco would give 1.9 to 2.9 dB less (by hand, from the ratios above). The phase-noise estimate below takes the tuning source as noiseless, so the loop filter's own noise must be added to it.
 
 ## Phase noise
 
@@ -168,28 +173,28 @@ ngspice has no periodic noise analysis, so phase noise is a model estimate (mode
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.5 GHz: loaded Q | 6.95 | 6.76 | 7.03 |
-| noise factor F at the bias point | 6.02 | 6.28 | 5.75 |
-| white term | -119.46 | -120.86 | -118.61 |
-| tail pushing (MHz/mA) | -6.42 | -0.50 | -12.07 |
-| tail current noise (pA/rtHz) | 672 | 773 | 635 |
-| tail current FM | -110.32 | -131.22 | -105.32 |
-| pair gates FM, both | -124.77 | -126.53 | -123.38 |
-| varactor gates FM, eight nodes | -120.02 | -120.74 | -119.64 |
-| 1/f³ corner (MHz) | 12.4 | 1.2 | 23.9 |
-| pn_2g5_dbc, the row's figure | -109.30 | -117.07 | -104.91 |
-| 3.125 GHz: loaded Q | 7.48 | 7.20 | 7.54 |
-| noise factor F at the bias point | 7.60 | 7.71 | 7.37 |
-| white term | -118.31 | -118.71 | -117.66 |
-| tail pushing (MHz/mA) | -20.37 | -3.17 | -33.67 |
-| tail current noise (pA/rtHz) | 891 | 1026 | 843 |
-| tail current FM | -97.83 | -112.78 | -93.95 |
-| pair gates FM, both | -126.03 | -136.83 | -121.85 |
-| varactor gates FM, eight nodes | -116.91 | -116.82 | -117.20 |
-| 1/f³ corner (MHz) | 83.7 | 6.4 | above 100 |
-| pn_3g125_dbc, the row's figure | -97.73 | -110.59 | -93.90 |
+| 2.5 GHz: loaded Q | 6.94 | 6.74 | 7.03 |
+| noise factor F at the bias point | 5.94 | 6.21 | 5.64 |
+| white term | -119.15 | -120.03 | -118.36 |
+| tail pushing (MHz/mA) | -7.42 | 0.17 | -11.85 |
+| tail current noise (pA/rtHz) | 22.9 | 19.7 | 25.6 |
+| tail current FM | -138.40 | -172.59 | -133.38 |
+| pair gates FM, both | -125.72 | -128.08 | -124.15 |
+| varactor gates FM, eight nodes | -120.14 | -120.68 | -119.76 |
+| 1/f³ corner (MHz) | 1.02 | 1.01 | 1.01 |
+| pn_2g5_dbc, the row's figure | -116.08 | -116.98 | -115.31 |
+| 3.125 GHz: loaded Q | 7.43 | 7.13 | 7.53 |
+| noise factor F at the bias point | 7.50 | 7.65 | 7.23 |
+| white term | -119.00 | -119.77 | -118.06 |
+| tail pushing (MHz/mA) | -43.52 | -34.25 | -46.97 |
+| tail current noise (pA/rtHz) | 26.5 | 22.8 | 29.6 |
+| tail current FM | -121.78 | -125.16 | -120.15 |
+| pair gates FM, both | -121.31 | -122.75 | -120.57 |
+| varactor gates FM, eight nodes | -117.37 | -117.64 | -117.17 |
+| 1/f³ corner (MHz) | 2.08 | 1.84 | 2.06 |
+| pn_3g125_dbc, the row's figure | -113.47 | -114.42 | -112.74 |
 
-The tail current's flicker noise sets both rows wherever the oscillator pushes hard. At 3.125 GHz its FM term lies 20 to 24 dB over the white term at tt and ff_hot, so phase_noise_3g125 is missed by 10.3 dB at tt and 14.1 dB at ff_hot, and phase_noise_2g5 is missed by 3.1 dB at ff_hot. At ss_cold the pushing is small and both rows are met. The circuit as built therefore misses the specification's -108 dBc/Hz, and the rows stay open until the mirror bias is filtered and the tails are made quieter. Below the tail term, array 2's gate resistors (-116.8 to -117.2 dBc/Hz for eight nodes) and the white term set the floor at 3.125 GHz, which without the tail term sum to -113.7 to -114.6 dBc/Hz, about the stretch goal (by hand from the terms above).
+Both rows are met at every corner, by at least 7.3 dB at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail current's FM lies 12.2 to 17.2 dB under the specification's -108 dBc/Hz at 3.125 GHz, because the tail bias is filtered far below 1 MHz and every mirror unit is degenerated (design notes). At 3.125 GHz no single term dominates: array 2's gate resistors, the white term, the pair gates and the tail each lie between -117 and -122 dBc/Hz, so the stretch goal of -114 dBc/Hz is met at ss_cold only and missed by 0.5 dB at tt and 1.3 dB at ff_hot. Core 2 pushes by 34 to 47 MHz/mA at 3.125 GHz, more than the 3 to 34 MHz/mA it did while its coupling switches clipped the gate drive.
 
 The row's white term uses F at the bias point, as the specification asks. With the pair's share scaled by the model's own large-signal compression (about 0.32) F falls to 2.6 to 3.2 and the white term by 3.5 to 3.9 dB, which the model bench prints beside it. The model leaves out the pair's cyclostationary weighting, core 2's noise in the low band, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise. Its varactor loss is an estimate of 120 ohm per finger.
 
@@ -209,7 +214,7 @@ The row's white term uses F at the bias point, as the specification asks. With t
 
 ## Not run
 
-- The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and the 50 mV vtune sweep are not part of this run. They were run once outside CI with the tune, start-up and loop-gain benches only, and their figures are in the crossing notes. The mode, match, varactor_noise, varactor_q and buffer benches and the model were not run at the crossings.
+- The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and the 50 mV vtune sweep are not part of this run. They were run outside CI with the tune, start-up and loop-gain benches only, and their figures are in the crossing notes. The mode, match, varactor_noise, varactor_q and buffer benches and the model were not run at the crossings.
 - Mismatch was run at tt only, eight samples of both bands at vtune 0.2 V.
 - The varactor_q bench was not run in this run, because no row uses it. Its earlier figures are in the design review.
 - The buffer bench runs the buffer's schematic from a sine source, not inside the macro with the real tank. The buffer is not laid out, its well junction is a fixed estimate, and it has no mismatch or sf and fs run.
@@ -220,4 +225,4 @@ The row's white term uses F at the bias point, as the specification asks. With t
 - Frequency pushing by vdd, supply rejection and sensitivity to iref were not run. Supply and temperature move only with the corners.
 - The spur from the vtune ripple and the phase noise added by a real loop filter were not computed.
 - The analog benches use the synthesised netlist of the control logic. The routed logic enters only the flow's routing and slack rows.
-- CI with the present benches was run on 8 cores only (648 s). The last run on two cores of this machine (`taskset -c 0,1`, 881 s) was of an earlier commit with shorter tune and model benches.
+- CI with the present benches was run on 8 cores only. Its CPU time is about 96 minutes, so two cores would need over 45 minutes.

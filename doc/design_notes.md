@@ -66,8 +66,13 @@ Degeneration with a filter gives the long tails' figure without their gate area,
 | before, ff_hot | -33.67 | 843 | -93.95 | -93.90 |
 | filter 1 Mohm and 20 pF, degeneration, source switches, tt | -18.22 | 43.0 | -125.12 | -113.85 |
 | the same with 60 pF of gate capacitance added, ff_hot | -32.43 | 44.8 | -119.77 | -112.72 |
+| the same with the coupling switches' gates fed through 50 kohm, tt | -43.60 | 41.5 | -117.85 | -112.65 |
+| the same, ff_hot | -47.24 | 44.8 | -116.50 | -111.82 |
+| 4 kohm per unit, tt | -43.52 | 26.5 | -121.78 | -113.47 |
+| 4 kohm per unit, ss_cold | -34.25 | 22.8 | -125.16 | -114.42 |
+| 4 kohm per unit, ff_hot | -46.97 | 29.6 | -120.15 | -112.74 |
 
-The before rows are from the CI run of cd6194c and the others from `signoff sim signoff/vco.toml model --corner CORNER` on the work tree of each step. At 2.5 GHz and tt the tail FM went from -110.32 to -138.69 dBc/Hz. The pushing itself is unchanged, since it comes from the tank and not from the bias.
+The before rows are from the CI run of cd6194c, the gate-feed rows from the CI run of a6c434c, the 4 kohm rows from the CI run of ffbe536, and the others from `signoff sim signoff/vco.toml model --corner CORNER` on the work tree of each step. The bias changes left the pushing as it was, but the coupling switches' gate feed raised core 2's swing and its pushing at 3.125 GHz from -18 to -44 MHz/mA at tt, which took the tail FM back over -118 dBc/Hz at tt and ff_hot. The 4 kohm units (0.35 x 3 um) brought it to -120.2 dBc/Hz or lower at every corner. At 2.5 GHz the tail FM is -133.4 dBc/Hz or lower.
 
 The filter must not leave the current drifting after en or a band change. The mode bench reads each running tail's current from the voltage across its resistors and counts the filter's remaining offset (bench notes). The balance device beside each tail (0.3 of its gate area, channel on the tail's control) returns charge to vbf as the tail's channel forms.
 
@@ -76,6 +81,12 @@ The filter must not leave the current drifting after en or a band change. The mo
 The high-band coupling switch and the Cc switch turned off near the top of each cycle and clipped core 2's gate drive (fault 23). A transmission gate does not fix it here. On the schematic at ss_cold a 20/0.15 um nfet with its gate at vdd stops conducting above about 0.85 V, and a pfet with its gate at 0 only starts near 1.05 V, so the pair conducts about 0.2 mS between them against 30 mS at the bottom of the swing. With the switch nodes at vsw a 40 um pfet raised the high band's gate drive from 0.50 to 0.55 at vtune 0.2 V and cut core 2's loop gain from 3.40 to 2.98, and raising vsw to 0.75 V to centre the gate stopped the oscillator (loop gain 0.97 with an 80 um pfet).
 
 Each switch's gate is instead fed from its control through 50 kohm (res_high_po 0.35 x 50 um). The channel's own capacitance carries the swing onto the gate, so the gate-source voltage stays near vdd - vsw over the whole cycle and the switch never turns off. A band change still settles in about 2 ns. On the schematic the gate drive went to 0.79 to 0.88 in the high band and 0.65 to 0.76 in the low band, and the pumping between the Cx and Cy sides fell from 75 to 160 mV to under 20 mV. The tune bench prints the ratio at every point (bench notes).
+
+Against an ideal switch (`make ideal-switch`, extracted core, commit ffbe536) the high-band coupling switch moves the tails-off resonance by 0.25% at ss_cold and 0.20% at ff_hot, but the tails-on resonance by 7.18% and 5.49%, and core 2's loop gain is 2.65 and 2.40 against 3.84 and 3.23 with the ideal switch. The gate feed did not change the switch's small-signal on-resistance, which sets the tails-on pull. Wider switches lowered the loop gain (start-up margin, above), so fault 2 stays open with these figures.
+
+## Core 1's symmetry
+
+Core 1's two halves are not mirror images in the drawn core. Each Cc coupler takes a tank 1 node to one of core 2's gates, and the two couplers sit left and right of core 2 so that core 2's gate network (g2p and g2n, 160.6 and 159.7 fF of wiring in the merged extraction) is symmetric in the band that sets the output. t1n therefore reaches its coupler over a long metal 5 crossing and carries 488.2 fF of wiring against 442.3 fF on t1p. Mirroring the couplers about core 1 would move the same long route onto g2n, which loads core 2 in both bands. In the low band the t1n gate pushes 12 to 15% harder than the t1p gate, and the pair gates add -124.2 dBc/Hz at worst at 2.5 GHz (ff_hot), 9 dB under phase_noise_2g5's figure there. The asymmetry stays and is listed as open.
 
 ## Varactor gate noise
 
@@ -101,5 +112,5 @@ The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gat
 - The model's frequency missed the transistors by up to 2.13%, because the coupling switches turn off near the top of each cycle and clip core 2's gate drive, which a bias-point tank cannot show. The model now solves each point from the forced tank's fundamental admittance, and the error is under 0.7% at the three corners.
 - The tuning points were measured before their slow nodes had settled, and run to 240 ns they fell by up to 0.13% in frequency. Bench servos now hold every slow node at its bias for the first 12 ns, keepers hold the varactor gates' means at the ladder after that, and the window moved to 56 to 70 ns (bench notes, Settled tuning points).
 - In oscillation ngspice's varactor model leaks a charge error of 10 to 70 nA into its gate, which a linear capacitor does not, and behind 1 Mohm it walks the gates about 20 mV/µs off the ladder in a long run. The tune bench's keepers hold the gates' means where the 1 Mohm settles them.
-- With 20 pF on vbf the tails' currents missed their settled values by 1.1 to 1.3% at the end of the low-band and high-band segments of the mode bench at tt, extracted core. vbf fell by 3.3 mV at en and by 1.2 and 2 mV more at the two band changes, and recovers with a time constant of 22 us. A bench with the tail's drain held at 1.0 V had shown under 0.4%, because it missed the drains' swing coupled through the tail's gate-drain capacitance and the controls' wiring. A 60 pF gate capacitor (nfet 1800/4 um, under the MIM rows) brought the offsets to 1.0, 1.3 and 1.6 mV and the corrections to 0.24 to 0.39%.
+- With 20 pF on vbf the tails' currents missed their settled values by 1.1 to 1.3% at the end of the low-band and high-band segments of the mode bench at tt, extracted core. vbf fell by 3.3 mV at en and by 1.2 and 2 mV more at the two band changes, and recovered with a time constant of 22 us. A bench with the tail's drain held at 1.0 V had shown under 0.4%, because it missed the drains' swing coupled through the tail's gate-drain capacitance and the controls' wiring. A 60 pF gate capacitor (nfet 1800/4 um, under the MIM rows) brought the offsets to 1.0, 1.3 and 1.6 mV and the corrections to 0.24 to 0.39%.
 - At ss_cold the low band's frequency still rose by 0.110% after a 16 to 30 ns window, and by 0.047% after 46 to 60 ns, with a time constant of 30 to 35 ns that no held node sets (core 1's tail node and tail gate move by about 3 mV). The window moved to 56 to 70 ns.

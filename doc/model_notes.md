@@ -46,41 +46,44 @@ The model leaves out, and the command log lists: the pair's cyclostationary weig
 
 ## Results
 
-These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit cd6194c, at tt, ss_cold and ff_hot, with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
+These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit ffbe536, at tt, ss_cold and ff_hot, with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.5 GHz: vtune (V) | 0.566 | 0.423 | 0.703 |
-| amplitude (mV, differential peak) | 1080 | 1157 | 1044 |
-| loaded Q | 6.95 | 6.76 | 7.03 |
-| F at the bias point, compressed | 6.02, 2.61 | 6.28, 2.61 | 5.75, 2.59 |
-| white term | -119.46 | -120.86 | -118.61 |
-| tail pushing (MHz/mA) | -6.42 | -0.50 | -12.07 |
-| tail current FM | -110.32 | -131.22 | -105.32 |
-| pair gates FM, both | -124.77 | -126.53 | -123.38 |
-| varactor gates FM, eight nodes | -120.02 | -120.74 | -119.64 |
-| 1/f³ corner (MHz) | 12.5 | 1.2 | 23.9 |
-| pn_2g5_dbc | -109.30 | -117.08 | -104.91 |
-| 3.125 GHz: vtune (V) | 0.676 | 0.478 | 0.901 |
-| amplitude (mV, differential peak) | 1324 | 1247 | 1322 |
-| loaded Q | 7.48 | 7.20 | 7.54 |
-| F at the bias point, compressed | 7.60, 3.13 | 7.71, 3.25 | 7.37, 3.12 |
-| white term | -118.31 | -118.71 | -117.66 |
-| tail pushing (MHz/mA) | -20.37 | -3.17 | -33.67 |
-| pair gate pushing (MHz/V) | -38.1, -41.9 | -10.9, -13.6 | -60.0, -60.5 |
-| tail current FM | -97.83 | -112.78 | -93.95 |
-| pair gates FM, both | -126.03 | -136.83 | -121.85 |
-| varactor gates FM, eight nodes | -116.91 | -116.82 | -117.20 |
-| 1/f³ corner (MHz) | 83.7 | 6.4 | above 100 |
-| pn_3g125_dbc | -97.73 | -110.59 | -93.90 |
+| 2.5 GHz: vtune (V) | 0.561 | 0.424 | 0.695 |
+| amplitude (mV, differential peak) | 1037 | 1050 | 1005 |
+| loaded Q | 6.94 | 6.74 | 7.03 |
+| F at the bias point, compressed | 5.94, 2.60 | 6.21, 2.60 | 5.64, 2.58 |
+| white term | -119.15 | -120.03 | -118.36 |
+| tail pushing (MHz/mA) | -7.42 | 0.17 | -11.85 |
+| tail current noise (pA/rtHz) | 22.9 | 19.7 | 25.6 |
+| pair gate pushing, t1n and t1p (MHz/V) | -43.0, -37.9 | -34.4, -30.4 | -48.8, -42.6 |
+| tail current FM | -138.40 | -172.59 | -133.38 |
+| pair gates FM, both | -125.72 | -128.08 | -124.15 |
+| varactor gates FM, eight nodes | -120.14 | -120.68 | -119.76 |
+| 1/f³ corner (MHz) | 1.02 | 1.01 | 1.01 |
+| pn_2g5_dbc | -116.08 | -116.98 | -115.31 |
+| 3.125 GHz: vtune (V) | 0.641 | 0.456 | 0.840 |
+| amplitude (mV, differential peak) | 1431 | 1418 | 1370 |
+| loaded Q | 7.43 | 7.13 | 7.53 |
+| F at the bias point, compressed | 7.50, 3.11 | 7.65, 3.23 | 7.23, 3.10 |
+| white term | -119.00 | -119.77 | -118.06 |
+| tail pushing (MHz/mA) | -43.52 | -34.25 | -46.97 |
+| tail current noise (pA/rtHz) | 26.5 | 22.8 | 29.6 |
+| pair gate pushing, g2n and g2p (MHz/V) | -69.4, -68.1 | -59.6, -64.6 | -69.6, -69.9 |
+| tail current FM | -121.78 | -125.16 | -120.15 |
+| pair gates FM, both | -121.31 | -122.75 | -120.57 |
+| varactor gates FM, eight nodes | -117.37 | -117.64 | -117.17 |
+| 1/f³ corner (MHz) | 2.08 | 1.84 | 2.06 |
+| pn_3g125_dbc | -113.47 | -114.42 | -112.74 |
 
-The tail current's flicker noise sets both rows. At 3.125 GHz its FM term lies 20 to 24 dB over the white term at tt and ff_hot, and the 1/f³ corner moves out to tens of MHz. The pushing varies widely over the corners, from −3.2 MHz/mA at ss_cold to −33.7 MHz/mA at ff_hot in the high band, so ss_cold meets both rows while ff_hot misses both. phase_noise_2g5 is met at tt and ss_cold and missed at ff_hot by 3.1 dB, and phase_noise_3g125 is missed at tt by 10.3 dB and at ff_hot by 14.1 dB. The circuit needs a mirror bias filtered far below 1 MHz and quieter tails. Both rows stay in the pending list with these figures.
+Both rows are met at every corner. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source (design notes, tail noise), so the tail current's noise at 1 MHz fell from 843 to 1026 pA/rtHz in the run of commit cd6194c to 23 to 30 pA/rtHz. Core 2 now pushes by 34 to 47 MHz/mA at 3.125 GHz, against 3 to 34 MHz/mA before, because its coupling switches no longer clip the gate drive and the swing grew. At 3.125 GHz the white term, array 2's gate resistors, the pair's gates and the tail each lie between -117 and -122 dBc/Hz, and no single term sets the row. The stretch goal of -114 dBc/Hz is met at ss_cold and missed by 0.5 dB at tt and 1.3 dB at ff_hot.
 
-The pair's gates add little. Both gates together give -121.9 to -136.8 dBc/Hz, and in the low band the gate on t1n pushes about 32% harder than the one on t1p at every corner. Tank 1's extracted wiring is not symmetric (t1p and t1n carry 441 and 487 fF to the rest of the core), which is a likely cause but was not checked.
+In the low band the gate on t1n pushes 12 to 15% harder than the one on t1p, while in the high band g2n and g2p are within 8% at ss_cold and 2% elsewhere. Tank 1's extracted wiring is not symmetric (t1n carries 488.2 fF and t1p 442.3 fF to the rest of the core), which is a likely cause and was not checked apart. The pair's gates add -124 to -128 dBc/Hz at 2.5 GHz, under the varactor and white terms.
 
 ## Agreement with the transistors
 
-The model's frequency must lie within 1.5% of the transistors' at every corner and tuning point. The bench runs the tune bench's sixteen settled tuning points (70 ns each, measured over 56 to 70 ns, bench notes) beside its own runs and prints `freq_error_pct`, the largest error. In the run above it is 0.233% at tt (high band at 0.8 V), 0.401% at ss_cold (low band at 1.0 V) and 0.113% at ff_hot (high band at 0.8 V), and the model reads low at most points. Against the 30 ns points of the former tune bench, whose slow nodes had not settled, the same model read up to 0.47% at tt, 0.61% at ss_cold and 0.32% at ff_hot (`signoff sim signoff/vco.toml model --corner CORNER` on the model of commit 320edbe).
+The model's frequency must lie within 1.5% of the transistors' at every corner and tuning point. The bench runs the tune bench's sixteen settled tuning points (70 ns each, measured over 56 to 70 ns, bench notes) beside its own runs and prints `freq_error_pct`, the largest error. In the run above it is 0.095% at tt, 0.092% at ss_cold and 0.099% at ff_hot. With the coupling switches' gates tied to their controls (the CI run of commit cd6194c) it was 0.233%, 0.401% and 0.113%. Against the 30 ns points of the former tune bench, whose slow nodes had not settled, the same model read up to 0.47% at tt, 0.61% at ss_cold and 0.32% at ff_hot (`signoff sim signoff/vco.toml model --corner CORNER` on the model of commit 320edbe).
 
 Attempts at the agreement, recorded as they were made:
 
@@ -90,4 +93,4 @@ Attempts at the agreement, recorded as they were made:
 
 ## Planted gate-resistor fault
 
-The fault `gate_resistor_100k` draws and netlists every varactor gate resistor at 100 um (about 100 kohm). The fault check catches it through the varactor_gate_noise row, which read 24.8 nV/rtHz against 10 at tt in a patched copy (`signoff sim signoff/vco.toml varactor_noise --corner tt`). With the earlier model the same copy moved the gate FM term at 3.125 GHz from -116.8 to -105.9 dBc/Hz. The phase-noise rows cannot catch it while the tail term keeps them failing, so the fault names the noise row.
+The fault `gate_resistor_100k` draws and netlists every varactor gate resistor at 100 um (about 100 kohm). Each gate node then carries about 2.5 times the noise at 1 MHz (24.8 against 9.8 nV/rtHz at tt in a patched copy, `signoff sim signoff/vco.toml varactor_noise --corner tt`, earlier core), which the model turns into FM at the carrier. The fault check aims it at phase_noise_3g125, and the row catches it (fault check of the CI run of commit ffbe536).
