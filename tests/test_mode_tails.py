@@ -5,6 +5,7 @@ import pytest
 
 from edevo import bands, mode
 from edevo.wave import MeasureError
+from test_benches import logic
 
 STEP = 5e-12
 VDD = 1.8
@@ -26,17 +27,6 @@ RELAXATION = {
 
 def grid(start, stop, step=STEP):
     return start + np.arange(int(round((stop - start) / step)) + 1) * step
-
-
-def logic(t, edges, start_high=False):
-    state = start_high
-    level = np.full(t.shape, VDD if state else 0.0)
-    for time in edges:
-        ramp = np.clip((t - time) / 100e-12 + 0.5, 0, 1)
-        after = (1 - ramp) if state else ramp
-        level = np.where(t >= time - 50e-12, VDD * after, level)
-        state = not state
-    return level
 
 
 def write_operating_points(folder, skip=()):
