@@ -95,7 +95,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - start-up margin
      - Cc opens in the high band, Cx and Cy 1.8 pF, pairs 64 um, tail 2 3.4 mA, L2 3.3 nH (design notes, start-up margin)
      - loop-gain bench, project row loop_gain (at least 2 at the CI corners), and the crossing runs
-     - loop gain 2.43 (tt), 2.65 (ss_cold), 2.21 (ff_hot), the smaller of the two cores, extracted core; the crossings are in the crossing notes
+     - loop gain 2.43 (tt), 2.65 (ss_cold), 2.21 (ff_hot), the smaller of the two cores, extracted core; at the crossings at least 2.10 (high band, ss at 1.71 V and 85 C, crossing notes)
    * - third review, 15
      - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
      - start-up margin, phase-noise Q
@@ -119,7 +119,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - device limit
      - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
      - stress_max_v at the CI corners and at every crossing
-     - 1.820 (tt), 1.733 (ss_cold), 1.907 (ff_hot) V on the extracted core; the crossings are in the crossing notes
+     - 1.820 (tt), 1.733 (ss_cold), 1.907 (ff_hot) V on the extracted core, and at most 1.911 V at the crossings (ff at 1.89 V and 85 C, high resistors, low capacitors, crossing notes)
    * - third review, observations
      - at ss_cold a varactor group on its C-V step carries 0.35 to 0.4 GHz/V in two gate nodes; a PLL sees about 0.75 of the static Kvco above about 50 kHz; pair 2 enters triode at the troughs of the high band; vtune below about 0.08 V takes the varactor's gate-source voltage past 1.95 V
      - no failing row

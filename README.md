@@ -59,7 +59,7 @@ The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind
 
 Other figures of the same run: output common mode 1.146 V (tt), 0.985 V (ss_cold), 1.300 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.6 uA at tt, 18.2 uA at ss_cold and 23.9 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 15.7, 15.8 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.43 and 2.60 at tt, 2.72 and 2.65 at ss_cold, 2.21 and 2.40 at ff_hot. Core 2's gate drive (its gate swing's fundamental over the driving tank's) is at least 0.707 in the high band and 0.554 in the low band. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails phase_noise_3g125 through the model's FM terms, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
 
-The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold are run outside CI on the extracted core; their figures are in the crossing notes (`doc/crossings.md`).
+The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core of commit ffbe536 (`make -j2 crossings`, `make -j2 kvco-fine`), and every figure holds at every crossing; their figures are in the crossing notes (`doc/crossings.md`). The least loop gain there is 2.10 (core 2, ss at 1.71 V and 85 C), the largest device voltage 1.911 V (ff at 1.89 V and 85 C with high resistors and low capacitors), 8.7 mV inside the 1.92 V that the design keeps to, and the thinnest band overlap 1.37% (sf at 1.71 V and 85 C).
 
 Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank, with its slow nodes held at their bias for the first 12 ns, and runs 70 ns at a 4 ps largest step, measured over 56 to 70 ns (bench notes). The model bench takes about 3.5 minutes a corner with up to three ngspice runs at once, and the planted varactor fault runs it again at each corner. The whole of `.ci/run` in a clean clone of commit ffbe536, with an empty HOME, took 1113 s on 8 cores (it prints its wall time at its end), while other simulations shared the machine. A `signoff run signoff/vco.toml` of the same design on the same machine took 1045 s of wall time and 96 minutes of CPU time, 599 s on its benches and 444 s on the three planted faults. CI was not run on two cores; by its CPU time two cores would need well over the 30-minute aim.
 
