@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 220 540 0 1 {name=l39 lab=vss}
 T {2/0.15, always on, the tails' switch unit} 245 490 0 0 0.2 0.2 {}
 T {TAIL BIAS FILTER} 120 700 0 0 0.3 0.3 {}
-T {Corner near 8 kHz. The tails keep their gates on vbf and switch their sources, so enable does not pull it.} 120 725 0 0 0.2 0.2 {}
+T {Corner near 2 kHz with the gate capacitor. The tails keep their gates on vbf and switch their sources, so enable does not pull it.} 120 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 820 0 0 {name=rt W=0.35 L=1004}
 C {devices/lab_pin.sym} 200 790 0 0 {name=l40 lab=iref}
 C {devices/lab_pin.sym} 200 850 0 0 {name=l41 lab=vbf}

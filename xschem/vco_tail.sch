@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 740 70 0 1 {name=l12 lab=en}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l13 lab=vb}
 C {devices/lab_pin.sym} 740 130 0 1 {name=l14 lab=en}
 C {devices/lab_pin.sym} 740 100 0 1 {name=l15 lab=vss}
-T {about 0.3 of the tail's gate area, channel on en. Its channel charge returns to vb as the tail's channel forms, so vb stays within 0.4% of its rest.} 765 50 0 0 0.2 0.2 {}
+T {about 0.3 of the tail's gate area, channel on en, so its channel charge returns to vb as the tail's channel forms. A tail copy with its drain held at 1.0 V settled within 0.3% with it and 0.7% without.} 765 50 0 0 0.2 0.2 {}
 T {2F0 FILTER} 640 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 320 0 0 {name=ct W=20 L=20}
 C {devices/lab_pin.sym} 720 290 0 0 {name=l16 lab=tail}

@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/vco.toml`, the one that `
 
 The phase-noise and agreement figures are model estimates, made by the model bench from runs of the extracted core at each corner (model notes). Each phase-noise figure is the power sum of Leeson's white term, with F from `.noise` at the bias point, and the FM of every slow source: the running tail current, each pair device's gate and every varactor gate node, each with its pushing measured in a pair of transients and its density from `.noise` at 1 MHz. Both rows are met at every corner, with at least 7.3 dB of margin at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source, so the tail current's FM at 3.125 GHz is -121.8, -125.2 and -120.2 dBc/Hz at tt, ss_cold and ff_hot although core 2 pushes by 34 to 47 MHz/mA there (design notes, tail noise). At 3.125 GHz array 2's gate resistors (about -117.4 dBc/Hz), the white term (-118.1 to -119.8), the pair gates and the tail are of the same order, and the stretch goal is met at ss_cold only. The model's frequency, solved from the forced tank's fundamental admittance, lies within 0.10% of the settled tuning points at every corner. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
 
-The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 82833 um2 (about 265 by 315 um, `doc/vco_core_layout.png`) against the plan's 250 by 200 um. The tail bias filter's MIM rows, its gate capacitor under them and its 1 Mohm resistor take most of the growth.
+The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 82833 um2 (a bounding box of about 285 by 293 um, `doc/vco_core_layout.png`) against the plan's 250 by 200 um. The tail bias filter's MIM rows, its gate capacitor under them and its 1 Mohm resistor take most of the growth.
 
 Other figures of the same run: output common mode 1.146 V (tt), 0.985 V (ss_cold), 1.300 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.6 uA at tt, 18.2 uA at ss_cold and 23.9 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 15.7, 15.8 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.43 and 2.60 at tt, 2.72 and 2.65 at ss_cold, 2.21 and 2.40 at ff_hot. Core 2's gate drive (its gate swing's fundamental over the driving tank's) is at least 0.707 in the high band and 0.554 in the low band. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails phase_noise_3g125 through the model's FM terms, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
 
