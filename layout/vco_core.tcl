@@ -908,10 +908,17 @@ crossing $trunk2n [dict get $couplep cx] -5.5
 crossing $trunk2p [dict get $couplen cx] -10.0
 set ccn_cross [expr {min([dict get $ccn cx y], -13.5)}]
 crossing $trunk1n [dict get $ccn cx] $ccn_cross
+# Core 1's halves are balanced by a twin of t1n's crossing on t1p, 8 um below it over the
+# same span and open short of ccn's plate, so that both tank 1 nodes carry the same run over
+# the same ground and plates. The gap keeps the two runs' mutual capacitance, which loads
+# tank 1 twice as hard as capacitance to ground, to about 6 fF.
+set ccn_twin [expr {$ccn_cross - 8.0}]
+via $trunk1p $ccn_twin 4 5
+hwire m5 [expr {$trunk1n - 0.8}] [expr {[dict get $ccn cx left] - 1.0}] $ccn_twin 1.6
 
-# trunks down to the lowest tank connection
-vwire m4 $trunk1p [expr {[dict get $ccp cx bottom] + 0.5}] 0 $trunk_width
-vwire m4 $trunk1n [expr {$ccn_cross - 1.5}] 0 $trunk_width
+# trunks down to the lowest tank connection, both to the twin's depth
+vwire m4 $trunk1p [expr {$ccn_twin - 1.5}] 0 $trunk_width
+vwire m4 $trunk1n [expr {$ccn_twin - 1.5}] 0 $trunk_width
 vwire m4 $trunk2p [expr {[dict get $p2 db] - 0.5}] 0 $trunk_width
 vwire m4 $trunk2n [expr {[dict get $p2 da] - 0.5}] 0 $trunk_width
 
@@ -921,7 +928,8 @@ vwire m4 $trunk2n [expr {[dict get $p2 da] - 0.5}] 0 $trunk_width
 set bank_caps [lrange $vco_bias_caps 0 2]
 set band_caps [lrange $vco_bias_caps 3 end]
 set bank_w [lindex [lindex $bank_caps 0] 2]
-set bank_right [expr {min($trunk1n - $trunk_half - 0.5, $x1 - $core1_left - 1.0)}]
+# the bank keeps 3 um from t1n's trunk, so that its vss plate loads t1n no more than core 2's side loads t1p
+set bank_right [expr {min($trunk1n - $trunk_half - 3.0, $x1 - $core1_left - 1.0)}]
 set bank_left [expr {$bank_right - $bank_w - 1.86}]
 set riser_nets {vbh vbl vtune vbn vsw vdd iref}
 # risers clear both the bank and the varactor plates above it

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1100 160 0 1 {name=l23 lab=t2p}
 C {devices/lab_pin.sym} 1100 180 0 1 {name=l24 lab=t2n}
 C {devices/lab_pin.sym} 1100 200 0 1 {name=l25 lab=vbn}
 T {both cores, bias and varactors} 920 10 0 0 0.2 0.2 {}
-C {vco_ind.sym} 1700 150 0 0 {name=xl1 l=3.8n}
+C {vco_ind.sym} 1700 150 0 0 {name=xl1 l=3.75n}
 C {devices/lab_pin.sym} 1800 130 0 1 {name=l26 lab=t1p}
 C {devices/lab_pin.sym} 1800 150 0 1 {name=l27 lab=t1n}
 C {devices/lab_pin.sym} 1800 170 0 1 {name=l28 lab=vdd}

@@ -63,7 +63,7 @@ The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, 
 
 Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank, with its slow nodes held at their bias for the first 12 ns, and runs 70 ns at a 4 ps largest step, measured over 56 to 70 ns (bench notes). The model bench takes about 3.5 minutes a corner with up to three ngspice runs at once, and the planted varactor fault runs it again at each corner. The whole of `.ci/run` in a clean clone of commit ffbe536, with an empty HOME, took 1113 s on 8 cores (it prints its wall time at its end), while other simulations shared the machine. A `signoff run signoff/vco.toml` of the same design on the same machine took 1045 s of wall time and 96 minutes of CPU time, 599 s on its benches and 444 s on the three planted faults. CI was not run on two cores; by its CPU time two cores would need well over the 30-minute aim.
 
-Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. The two halves of core 1 are not mirror images in the drawn core (pending list, layout-symmetry). ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point and pushing measured in transients, and no transient-noise check of it was made.
+Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. Core 1's Cc crossing is balanced by a twin run on its other node rather than drawn as a mirror image (design notes, core 1's symmetry). ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point and pushing measured in transients, and no transient-noise check of it was made.
 
 ## Use
 
@@ -71,7 +71,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, modes, tuning port and every 
 
 `make` builds the netlists (xschem cells, the control logic through Yosys, the drawn core in Magic and its merged extraction) and runs the main benches at typical with `signoff sim`, printing their figures. `make crossings` runs the tune, startup and loop-gain benches at the six corner crossings and `make kvco-fine` a 50 mV vtune sweep at tt and ss_cold; both write the crossing notes, and CI runs neither. `make layout-png` draws `doc/vco_core_layout.png`, and `make plots` draws the datasheet's plots into `doc/plots/` from the last `signoff run signoff/vco.toml`. `make test` runs the pytest tests and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
-The project needs the `signoff` sign-off command, which judges every row against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Today both configurations end in SIGNOFF PASS. The pending list still holds two items of the project's own (a design-review fault and the drawn core's symmetry), which no signoff row judges. Tools used besides it: ngspice, xschem, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow scripts (`$FLOW_HOME`), Python 3 with numpy, scipy, matplotlib and pytest.
+The project needs the `signoff` sign-off command, which judges every row against the specification's limits. Only a last line of SIGNOFF PASS is signed off. Today both configurations end in SIGNOFF PASS. The pending list still holds one item of the project's own (a design-review fault), which no signoff row judges. Tools used besides it: ngspice, xschem, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its stock flow scripts (`$FLOW_HOME`), Python 3 with numpy, scipy, matplotlib and pytest.
 
 | Folder | Contents |
 |---|---|

@@ -2,7 +2,7 @@
 
 ## Topology
 
-The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on the 3.8 nH tank (t1p, t1n) and runs only in the low band. Core 2 sits on the 3.1 nH tank (t2p, t2n), which is the output in both bands. Its gates are fed from vdd through 25 kohm poly resistors and cross-coupled through Cx, an nfet switch and Cy in series (vco_coupler, closed on hb_on). In the high band core 2 oscillates on its own. In the low band the cross-coupling opens, core 2 becomes a tuned amplifier driven by core 1 through Cc, and Csw pulls tank 2 down towards the low-band signal.
+The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on the 3.75 nH tank (t1p, t1n) and runs only in the low band. Core 2 sits on the 3.1 nH tank (t2p, t2n), which is the output in both bands. Its gates are fed from vdd through 25 kohm poly resistors and cross-coupled through Cx, an nfet switch and Cy in series (vco_coupler, closed on hb_on). In the high band core 2 oscillates on its own. In the low band the cross-coupling opens, core 2 becomes a tuned amplifier driven by core 1 through Cc, and Csw pulls tank 2 down towards the low-band signal.
 
 Cc is a vco_coupler too (two MIMs in series with an nfet switch between them, closed on lb_on). In the high band it opens, so core 2's gates do not see tank 1 through Cc. With a plain Cc the gate load was about 0.4 pF, mostly Cc, and the cross-coupling ratio only about 0.5. Each coupler's switch gate is fed from its control through 50 kohm, so the channel's own capacitance carries the swing onto the gate and the switch stays on over the whole cycle.
 

@@ -8,7 +8,7 @@
 - Core 2's gates are fed from vdd through 25 kohm, not from a ladder tap at 1.3 V. The gate bias sets core 2's source node, and with the larger high-band swing the pair's drain-source peak reached 1.954 V at ss_cold and vtune 1.6 V with the gates at 1.55 V.
 - Every switch channel sits at vsw (0.65 V). The Csw switch sits between the two Csw bottom plates, which 50 kohm resistors hold at vsw, instead of one switch from each plate to vss. With the channel on vss and the gate at vdd, the gate-drain voltage reached 1.965 V at ff_hot, because the drain dips below ground with the tank swing. The coupling switches (Cx to Cy, Cc) see the same, and at vsw 0.4 V the high-band coupling switch reached 2.13 V of gate-source voltage at ff_hot once Cx and Cy were enlarged.
 - Core 2's cross-coupling capacitors are 1.8 pF each (Cx and Cy, 30 x 30 um), and Cc opens through its own switch in the high band. See the start-up margin below.
-- Both pairs are 64/0.15 um per side and the tanks are 3.8 nH (core 1) and 3.1 nH (core 2), set when the bands were re-centred on the extracted core.
+- Both pairs are 64/0.15 um per side and the tanks are 3.75 nH (core 1) and 3.1 nH (core 2), set when the bands were re-centred on the extracted core and L1 trimmed for core 1's balancing twin.
 - Each inductor carries port-to-substrate and across-winding capacitance scaled from the kit's spiral models, 159 and 41 fF at 3 nH, 230 and 63 fF at 4 nH (and 166 and 43 fF at 3.1 nH). The fixed tank MIMs shrank to make room for it.
 - Each varactor's series capacitor is four MIM units (22.5 um squares for 58 units in array 1, 15.1 um squares for 26 units in array 2), because the kit's MIM generator stops at 30 um a side. Array 1 grew and array 2 shrank so that the split between the bands sits near 2.95 GHz, which keeps the bottom of the high band, where core 2's loop gain is least, as high as the overlap allows.
 - vtune is decoupled by 20 pF of MIM inside the core. With none the vtune pin carried 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm, with 5 pF still 37 mVpp, and with 20 pF at most about 12 mVpp at tt on the schematic and 14 to 15 mVpp on the extracted core at the three corners (tune bench, vtune_ripple_max_mv). That is more than the few mV the plan aimed at.
@@ -86,7 +86,16 @@ Against an ideal switch (`make ideal-switch`, extracted core, commit ffbe536) th
 
 ## Core 1's symmetry
 
-Core 1's two halves are not mirror images in the drawn core. Each Cc coupler takes a tank 1 node to one of core 2's gates, and the two couplers sit left and right of core 2 so that core 2's gate network (g2p and g2n, 160.6 and 159.7 fF of wiring in the merged extraction) is symmetric in the band that sets the output. t1n therefore reaches its coupler over a long metal 5 crossing and carries 488.2 fF of wiring against 442.3 fF on t1p. Mirroring the couplers about core 1 would move the same long route onto g2n, which loads core 2 in both bands. In the low band the t1n gate pushes 12 to 15% harder than the t1p gate, and the pair gates add -124.2 dBc/Hz at worst at 2.5 GHz (ff_hot), 9 dB under phase_noise_2g5's figure there. The asymmetry stays and is listed as open.
+Core 1's devices, trunks and varactor block are drawn as mirror images about its axis, but its two Cc couplers cannot be. Each Cc coupler takes a tank 1 node to one of core 2's gates, and the two couplers sit left and right of core 2 so that core 2's gate network is symmetric in the band that sets the output (g2p and g2n carry 161.1 and 160.2 fF of wiring in the merged extraction). Mirroring the couplers about core 1 would move the long route onto g2n, which loads core 2 in both bands, and no placement in this floorplan, with the cores side by side, is a mirror image for both cores at once. So t1n reaches its coupler over a long metal 5 crossing, and t1p carries a twin of that crossing: the same width over the same span, 8 um below it, open just short of t1n's coupler. Both trunks run down to the twin's depth, and the bias bank keeps 3 um from t1n's trunk.
+
+| Step | t1p (fF) | t1n (fF) | t1p to t1n (fF) | low band gates' pushing, t1p and t1n (MHz/V) |
+|---|---|---|---|---|
+| no twin (commit ffbe536) | 442.3 | 488.2 | 15.2 | t1n 12 to 15% harder |
+| twin one m5 pitch (3.2 um) below | 496.0 | 500.5 | 35.2 | not run |
+| the same, bank 3 um from t1n's trunk | 496.0 | 497.4 | 35.2 | -38.93 and -38.64 at tt |
+| twin 8 um below, open short of the coupler | 483.9 | 486.9 | 20.9 | not run |
+
+Wiring figures are each node's capacitance to the rest of the core in the merged extraction (`make extracted`); the pushing is the model bench's at tt (`signoff sim signoff/vco.toml model --corner tt`, extracted core). Tank 1's nodes are 0.6% apart in the built core, against 0.5% for tank 2 (332.2 and 334.0 fF). The twin adds about 13 fF across tank 1, so L1 went from 3.8 to 3.75 nH (failures, below). With the twin at one pitch the two gates pushed within 0.7% of each other at tt.
 
 ## Varactor gate noise
 
@@ -114,3 +123,4 @@ The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gat
 - In oscillation ngspice's varactor model leaks a charge error of 10 to 70 nA into its gate, which a linear capacitor does not, and behind 1 Mohm it walks the gates about 20 mV/µs off the ladder in a long run. The tune bench's keepers hold the gates' means where the 1 Mohm settles them.
 - With 20 pF on vbf the tails' currents missed their settled values by 1.1 to 1.3% at the end of the low-band and high-band segments of the mode bench at tt, extracted core. vbf fell by 3.3 mV at en and by 1.2 and 2 mV more at the two band changes, and recovered with a time constant of 22 us. A bench with the tail's drain held at 1.0 V had shown under 0.4%, because it missed the drains' swing coupled through the tail's gate-drain capacitance and the controls' wiring. A 60 pF gate capacitor (nfet 1800/4 um, under the MIM rows) brought the offsets to 1.0, 1.3 and 1.6 mV and the corrections to 0.24 to 0.39%.
 - At ss_cold the low band's frequency still rose by 0.110% after a 16 to 30 ns window, and by 0.047% after 46 to 60 ns, with a time constant of 30 to 35 ns that no held node sets (core 1's tail node and tail gate move by about 3 mV). The window moved to 56 to 70 ns.
+- With t1p's twin one m5 pitch (3.2 um) below t1n's crossing, tank 1's nodes carried 35.2 fF to each other against 15.2 fF before, and capacitance between the two nodes loads the tank twice as hard as the same capacitance to ground. The low band's top fell from 3.019 to 2.968 GHz at tt and the band overlap to 0.842%, under the 1% row (tune bench, tt, extracted core). The twin moved to 8 um below the crossing and stops short of t1n's coupler plate, which brings the mutual capacitance to 20.9 fF, and L1 went from 3.8 to 3.75 nH. The tune bench at tt then gave 2.572% overlap, 2.286 GHz at the low band's bottom and 802.8 mVppd.
