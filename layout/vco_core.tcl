@@ -58,7 +58,7 @@ set vco_bias_ref_w 8
 set vco_bias_ref_l 0.5
 set vco_bias_rf 0.85
 set vco_bias_caps {{cf vbn 20} {cbh vbh 20} {cbl vbl 20} {csw vsw 20}}
-set vco_bias_ladder {{r1 vdd vbh 17} {r3 vbh vbl 21.1} {r4 vbl vsw 18.7} {r5 vsw vss 30.5}}
+set vco_bias_ladder {{r1 vdd vbh 22.1} {r3 vbh vbl 27.4} {r4 vbl vsw 24.3} {r5 vsw vss 39.7}}
 
 # HELPERS
 

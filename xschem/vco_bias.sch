@@ -57,28 +57,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1540 0 0 {name=cf W=20 L=20}
 C {devices/lab_pin.sym} 200 1510 0 0 {name=l8 lab=vbn}
 C {devices/lab_pin.sym} 200 1570 0 0 {name=l9 lab=vss}
 T {20 x 20 um, 0.8 pF} 230 1490 0 0 0.2 0.2 {}
-T {LADDER, ABOUT 20 uA AND NO ENABLE} 640 -60 0 0 0.3 0.3 {}
-T {The ladder stays on so the varactor gates are settled before start-up.} 640 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=17}
+T {LADDER, ABOUT 15 uA AND NO ENABLE} 640 -60 0 0 0.3 0.3 {}
+T {The ladder stays on so the varactor gates are settled before start-up. Its resistors are 1.3 times the lengths that drew 20 uA, so the current with en low stays under 20 uA at ff_hot.} 640 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=r1 W=0.35 L=22.1}
 C {devices/lab_pin.sym} 720 130 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 720 70 0 0 {name=l11 lab=vbh}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l12 lab=vss}
-T {0.35 x 17 um, 17.5 kohm, vbh at 1.43 V} 750 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 540 0 0 {name=r3 W=0.35 L=21.1}
+T {0.35 x 22.1 um, about 23 kohm, vbh at 1.45 V} 750 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 540 0 0 {name=r3 W=0.35 L=27.4}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l16 lab=vbh}
 C {devices/lab_pin.sym} 720 510 0 0 {name=l17 lab=vbl}
 C {devices/lab_pin.sym} 700 540 0 0 {name=l18 lab=vss}
-T {0.35 x 21.1 um, 21.5 kohm, vbl at 1.05 V} 750 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 760 0 0 {name=r4 W=0.35 L=18.7}
+T {0.35 x 27.4 um, about 28 kohm, vbl at 1.01 V} 750 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 760 0 0 {name=r4 W=0.35 L=24.3}
 C {devices/lab_pin.sym} 720 790 0 0 {name=l19 lab=vbl}
 C {devices/lab_pin.sym} 720 730 0 0 {name=l20 lab=vsw}
 C {devices/lab_pin.sym} 700 760 0 0 {name=l21 lab=vss}
-T {0.35 x 18.7 um, 19 kohm} 750 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 980 0 0 {name=r5 W=0.35 L=30.5}
+T {0.35 x 24.3 um, about 25 kohm} 750 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 980 0 0 {name=r5 W=0.35 L=39.7}
 C {devices/lab_pin.sym} 720 1010 0 0 {name=l22 lab=vsw}
 C {devices/lab_pin.sym} 720 950 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 700 980 0 0 {name=l24 lab=vss}
-T {0.35 x 31 um, 32 kohm, vsw at 0.65 V} 750 930 0 0 0.2 0.2 {}
+T {0.35 x 39.7 um, about 40 kohm, vsw at 0.62 V} 750 930 0 0 0.2 0.2 {}
 T {DECOUPLING, 0.8 pF PER TAP} 1160 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 100 0 0 {name=cbh W=20 L=20}
 C {devices/lab_pin.sym} 1240 70 0 0 {name=l25 lab=vbh}
