@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 720 310 0 0 {name=l11 lab=outn}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l12 lab=vdd}
 T {matches Cwp} 750 290 0 0 0.2 0.2 {}
 T {RUN SWITCHES ABOVE THE SINKS} 1160 -90 0 0 0.3 0.3 {}
-T {The sink sources stay on vss and track the core mirror.} 1160 -65 0 0 0.2 0.2 {}
+T {The sinks keep their source networks always on and track the core mirror.} 1160 -65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 0 {name=sp W=10 L=0.15 nf=2}
 C {devices/lab_pin.sym} 1260 70 0 1 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l14 lab=run}
@@ -66,11 +66,25 @@ C {devices/lab_pin.sym} 1780 320 0 1 {name=l28 lab=vss}
 T {matches kp} 1805 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 540 0 0 {name=rkp W=0.35 L=3 mult=6}
 C {devices/lab_pin.sym} 1260 510 0 0 {name=l29 lab=kp}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1260 570 0 0 {name=l30 lab=xkp}
 C {devices/lab_pin.sym} 1240 540 0 0 {name=l31 lab=vss}
 T {six of the reference's 4 kohm units, as it is degenerated} 1285 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 540 0 0 {name=rkn W=0.35 L=3 mult=6}
 C {devices/lab_pin.sym} 1780 510 0 0 {name=l32 lab=kn}
-C {devices/lab_pin.sym} 1780 570 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l33 lab=xkn}
 C {devices/lab_pin.sym} 1760 540 0 0 {name=l34 lab=vss}
 T {matches rkp} 1805 490 0 0 0.2 0.2 {}
+T {SOURCE SWITCHES} 1160 680 0 0 0.3 0.3 {}
+T {Always on, as the reference's, so that each sink unit sees the reference's source network and keeps its ratio.} 1160 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 800 0 0 {name=wkp W=12 L=0.15 nf=6}
+C {devices/lab_pin.sym} 1260 770 0 1 {name=l40 lab=xkp}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1260 830 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 1260 800 0 1 {name=l43 lab=vss}
+T {six of the reference's 2/0.15 switch units} 1285 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 800 0 0 {name=wkn W=12 L=0.15 nf=6}
+C {devices/lab_pin.sym} 1780 770 0 1 {name=l44 lab=xkn}
+C {devices/lab_pin.sym} 1740 800 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 1780 830 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1780 800 0 1 {name=l47 lab=vss}
+T {matches wkp} 1805 750 0 0 0.2 0.2 {}

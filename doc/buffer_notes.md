@@ -2,7 +2,7 @@
 
 ## Output buffer
 
-The buffer is a differential source follower on tank 2. Each follower is an nfet_01v8_lvt in its own isolated p-well (deep n-well on vdd), with its body tied to its source. The sinks mirror vbn, the core's 100 uA reference on one 8/0.5 um unit with 4 kohm in its source, and carry 0.6 mA per side by ratio. Each sink has six of the same 4 kohm units in its source, and an nfet switch on run sits between each output and its sink. The reference carries the tails' always-on source switch, which the sinks do not, so the sinks run about 8% above their ratio (1.30 mA for both at tt in the buffer bench of the CI run of ffbe536, schematic). With run low the sinks carry no current.
+The buffer is a differential source follower on tank 2. Each follower is an nfet_01v8_lvt in its own isolated p-well (deep n-well on vdd), with its body tied to its source. The sinks mirror vbn, the core's 100 uA reference on one 8/0.5 um unit with 4 kohm in its source, and carry 0.6 mA per side by ratio. Each sink has six of the same 4 kohm units in its source, and an nfet switch on run sits between each output and its sink. Each sink also has six of the reference's always-on 2/0.15 um source switches (12/0.15 um, gate on vdd) below its resistors, so its source network is the reference's times six. Without them the sinks ran about 8% above their ratio (1.30 mA for both at tt in the buffer bench of the CI run of ffbe536, schematic); with them the buffer bench reads 1.187 mA at tt (`signoff sim signoff/vco.toml buffer --corner tt`, schematic). With run low the sinks carry no current.
 
 We tie the body to the source because the input common mode is vdd. With the body on vss, the body effect kept the output common mode below the 0.95 V floor at ss_cold in earlier operating-point runs, whose decks were not kept. With the body on the source the gain also rises, because the body transconductance no longer loads the output. The price is the well junction to vdd.
 
