@@ -171,6 +171,30 @@ def tail_figures(folder, wave, segments):
     figure("tail_settle_ns", worst_seconds, 1e9, 2)
 
 
+def idle_tail_figures(wave, segments, off_window):
+    """Source and resistor nodes of each switched-off tail, which float behind its open switch.
+
+    Each idle tail is read at the end of every segment where it is off and in the window with
+    en low, as the node's mean there, and the lowest and highest of them are printed. They stay
+    between the rails by construction; the figures show where they sit.
+    """
+    t = wave["time"]
+    windows = [(label, stop - OFF_NS * 1e-9, stop, RUNNING[label]) for label, _, stop, _, _ in segments]
+    windows.append(("en_off", off_window, t[-1], ()))
+    levels = []
+    for label, start, stop, running in windows:
+        inside = (t >= start) & (t <= stop)
+        for tail in TAILS:
+            if tail in running:
+                continue
+            for end in ("s", "x"):
+                level = float(np.mean(wave[node(tail, end)][inside]))
+                figure(f"idle_{tail}_{end}_{label}_v", level, 1.0, 3)
+                levels.append(level)
+    figure("idle_tail_min_v", min(levels), 1.0, 3)
+    figure("idle_tail_max_v", max(levels), 1.0, 3)
+
+
 def main(argv):
     folder = run_folder(argv)
     wave = read_run(folder / "mode.txt", COLUMNS)
@@ -219,6 +243,10 @@ def main(argv):
     off_ua = float(np.trapezoid(wave["idd_ua"][inside], t[inside]) / (t[-1] - t[inside][0]))
     residue = wave["outp"][inside] - wave["outn"][inside]
     figure("off_ua", off_ua, 1.0, 2)
+    try:
+        idle_tail_figures(wave, segments, window_start)
+    except KeyError as error:
+        print(f"mode: no idle tail figures, the record has no {error}", file=sys.stderr)
     figure("mode_off_out_mvppd", float(np.ptp(residue)), 1e3, 2)
     if off_ua > 20.0:
         print(f"mode: {off_ua:.2f} uA from the macro's supply with en low", file=sys.stderr)

@@ -202,6 +202,10 @@ def test_tail_figures(tmp_path, run_post):
     assert figures["vbf_offset_band_low_mv"] == 0.0
     assert figures["mode_en_on_settle_ns"] < 5.0
     assert "off_ua" in figures
+    # tail1 and tail2b are idle after en rises and in the high band, and every tail with en low
+    idle = [name for name in figures if name.startswith("idle_tail") and name.count("_") > 3]
+    assert len(idle) == 2 * (2 + 2 + 3)
+    assert figures["idle_tail_min_v"] <= figures["idle_tail_max_v"]
 
 
 def test_filter_offset_in_the_bench(tmp_path, run_post):

@@ -191,6 +191,10 @@ The mode bench reads each running tail's current as the voltage across its degen
 
 The bench prints every tail's settling time after en and after each band change, the offset at each segment's end (vbf_offset_EVENT_mv) and the correction (tailN_EVENT_correction_pct), which says how far from settled the segment's end still is. A tail that is not within 1% at its segment's end gets no figure, and the row tail_settle (at most 200 ns) then fails as not measured. A copy of the deck with the reference current held 1% high through the whole transient gave S of 0.241 to 0.243 %/mV in oscillation at tt, against 0.240 from the operating points (schematic, 2 kohm units). In the CI run of commit ffbe536 the offsets at the segments' ends are at most 1.2 mV and the corrections at most 0.18%, and every tail settles within 8.93 ns.
 
+## Idle tails
+
+A switched-off tail's source and resistor nodes float behind its open source switch. The mode bench prints each idle tail's two nodes (idle_tailN_s_EVENT_v and idle_tailN_x_EVENT_v, the mean over the last 50 ns of each segment where the tail is off, and over the window with en low) and the lowest and highest of them (idle_tail_min_v, idle_tail_max_v). No row holds them. In a mode bench at ff_hot on the extracted core (`signoff sim signoff/vco.toml mode --corner ff_hot`, run before the bench printed them and read again by the bench's post-processing) they sat between 0.874 and 1.026 V, where each tail's own gate-source voltage keeps it off. So no switch sees more than about 1 V, and a tail that turns on first discharges its source node, which the tail settling times include.
+
 ## Gate drive
 
 The tune bench prints, at every point, the fundamental of core 2's differential gate swing (g2p - g2n) over that of the tank that drives it (t2p - t2n in the high band, t1p - t1n in the low band), and the smallest of each band (gate_drive_min_high, gate_drive_min_low). The four coupling switches' gate nets (xcouplep_sg and so on) are saved, so their devices count in stress_max_v.

@@ -38,7 +38,7 @@ FM terms. A slow source n moves the frequency quasi-statically, so its phase noi
 - The 1/f³ corner is the offset where the FM sum falls to the white term, found on a grid of 40 points a decade.
 - The bench writes every term against offset from 10 kHz to 10 MHz (`model_noise_2g5.csv`, `model_noise_3g125.csv`), which the datasheet plots.
 
-Linearity of the pushing was checked once, on the core before its tail and switch changes, at tt in the high band at vtune 0.5809 V with the module's own command (`python3 -m edevo.pushing 1 0.5809` with larger steps). The tail gave −14.31 MHz/mA at ±20 µA and −14.71 MHz/mA at ±40 µA, and gate g2p −38.95 MHz/V at ±10 mV and −39.38 MHz/V at ±20 mV. The smaller steps lie within about 1% of the slope taken to zero step. Rising-edge and falling-edge estimates of the same K agree within 0.015 MHz/V and 0.01 MHz/mA, under 1 kHz of frequency. K settles late: the tail's K read −14.01 MHz/mA over 20 to 40 ns and −14.31 MHz/mA from 60 ns on, and a gate's K was still moving by about 0.2% at 120 ns, so the window starts at 80 ns. The same check was not repeated on the present core, whose pushing at 3.125 GHz is about three times larger.
+Linearity of the pushing was checked once, on the core before its tail and switch changes, at tt in the high band at vtune 0.5809 V with the module's own command (`python3 -m edevo.pushing 1 0.5809` with larger steps). The tail gave −14.31 MHz/mA at ±20 µA and −14.71 MHz/mA at ±40 µA, and gate g2p −38.95 MHz/V at ±10 mV and −39.38 MHz/V at ±20 mV. The smaller steps lie within about 1% of the slope taken to zero step. Rising-edge and falling-edge estimates of the same K agree within 0.015 MHz/V and 0.01 MHz/mA, under 1 kHz of frequency. K settles late: the tail's K read −14.01 MHz/mA over 20 to 40 ns and −14.31 MHz/mA from 60 ns on, and a gate's K was still moving by about 0.2% at 120 ns, so the window starts at 80 ns. The check was repeated on the present core, whose pushing at 3.125 GHz is about three times larger, at tt in the high band at vtune 0.6485 V (`python3 -m edevo.pushing 1 0.6485 --no-noise --sources tail gate_g2p`, the extracted core of commit a237f23, with the run folder's header and start-up file from a model bench run): the tail gave −42.99 MHz/mA at ±20 µA and −43.03 MHz/mA at ±40 µA, and gate g2p −66.57 MHz/V at ±10 mV and −66.79 MHz/V at ±20 mV. The bench's steps lie within 0.1% and 0.3% of the doubled ones. The low band was not rechecked.
 
 The tuning input's sensitivity is printed as the phase noise that 1 nV/rtHz on vtune gives at 1 MHz through the static Kvco. The estimate takes the tuning source as noiseless.
 
