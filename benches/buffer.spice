@@ -49,7 +49,7 @@ set cdiv = "$&cdiv"
 * DRIVEN RUNS
 * Each window starts after the settling time and holds whole cycles. The third run drives
 * 0.7 V peaks per side on vdd, the largest tank 2 swing, for the device voltages.
-save v(inp) v(inn) v(outp) v(outn) v(vddb) v(run) v(vbn) v(xbuf.sp) v(xbuf.sn) v(xbuf.kp) v(xbuf.kn) i(vbuf) i(vdiv)
+save v(inp) v(inn) v(outp) v(outn) v(vddb) v(run) v(vbn) v(xbuf.sp) v(xbuf.sn) v(xbuf.kp) v(xbuf.kn) v(xbuf.xkp) v(xbuf.xkn) i(vbuf) i(vdiv)
 save v(xdiv.ta) v(xdiv.tb) v(xdiv.da) v(xdiv.db) v(xdiv.dc) v(xdiv.dd)
 save @m.xdiv.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdiv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdiv.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdiv.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -140,8 +140,14 @@ foreach freq 2.4e9 3.25e9 3.25e9
   let kn_gd = v(vbn) - v(xbuf.sn)
   let kp_ds = v(xbuf.sp) - v(xbuf.kp)
   let kn_ds = v(xbuf.sn) - v(xbuf.kn)
+  let wkp_gs = v(vddb)
+  let wkn_gs = v(vddb)
+  let wkp_gd = v(vddb) - v(xbuf.xkp)
+  let wkn_gd = v(vddb) - v(xbuf.xkn)
+  let wkp_ds = v(xbuf.xkp)
+  let wkn_ds = v(xbuf.xkn)
   let high = $stress
-  foreach name fp_gs fn_gs fp_gd fn_gd fp_ds fn_ds sp_gs sn_gs sp_gd sn_gd sp_ds sn_ds kp_gs kn_gs kp_gd kn_gd kp_ds kn_ds
+  foreach name fp_gs fn_gs fp_gd fn_gd fp_ds fn_ds sp_gs sn_gs sp_gd sn_gd sp_ds sn_ds kp_gs kn_gs kp_gd kn_gd kp_ds kn_ds wkp_gs wkn_gs wkp_gd wkn_gd wkp_ds wkn_ds
     let here = vecmax(abs({$name}))
     let high = (high + here + abs(high - here)) / 2
   end

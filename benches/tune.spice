@@ -104,6 +104,7 @@ xkv2gnl xdut.xcore.xvar2_gnl xdut.xcore.vbl keep start_servo g=200u tau=10n
 .save v(xdut.xcore.vbf) v(xdut.xcore.xbias_sr) v(xdut.xcore.xbias_xr) v(xdut.xcore.xbandsw_sp) v(xdut.xcore.xbandsw_sn)
 .save v(xdut.xcore.xtail1_s) v(xdut.xcore.xtail1_x) v(xdut.xcore.xtail2_s) v(xdut.xcore.xtail2_x)
 .save v(xdut.xcore.xtail2b_s) v(xdut.xcore.xtail2b_x) v(xdut.xbuf.kp) v(xdut.xbuf.kn)
+.save v(xdut.xbuf.xkp) v(xdut.xbuf.xkn)
 .save v(xdut.xcore.xcouplep_sx) v(xdut.xcore.xcouplep_sy) v(xdut.xcore.xcouplen_sx) v(xdut.xcore.xcouplen_sy)
 .save v(xdut.xcore.xccp_sx) v(xdut.xcore.xccp_sy) v(xdut.xcore.xccn_sx) v(xdut.xcore.xccn_sy)
 .save v(xdut.xcore.xcouplep_sg) v(xdut.xcore.xcouplen_sg) v(xdut.xcore.xccp_sg) v(xdut.xcore.xccn_sg)
