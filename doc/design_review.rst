@@ -23,7 +23,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - band coverage
      - NMOS switch sized as a tank element
      - f_high_ghz at the corners, and a one-off AC loop-gain run of core 2 against an ideal switch
-     - f_high_ghz met at every corner. ``make ideal-switch`` (scripts/ideal_switch.py, extracted core, commit a6c434c) gives core 2 a loop gain of 2.66 at ss_cold and 2.41 at ff_hot against 2.5 asked, and against an ideal switch a pull of 0.25% and 0.20% of the tails-off resonance (1% asked) but 7.2% and 5.5% of the tails-on one. Three switches were tried (20 um with its gate on the control, 40 and 80 um, and 20 um with its gate fed through 50 kohm, design notes), and none brings the tails-on pull near 1% without lowering the loop gain, so the item stays open in the pending list (review-2) with these figures. The loop_gain row (at least 2) is met
+     - f_high_ghz met at every corner. ``make ideal-switch`` (scripts/ideal_switch.py, extracted core, commit a737791) gives core 2 a loop gain of 2.572 at ss_cold and 2.347 at ff_hot against 2.5 asked, and against an ideal switch a pull of 0.19% and 0.17% of the tails-off resonance (1% asked) but 7.35% and 5.63% of the tails-on one. Three switches were tried (20 um with its gate on the control, 40 and 80 um, and 20 um with its gate fed through 50 kohm, design notes), and none brings the tails-on pull near 1% without lowering the loop gain, so the item stays open in the pending list (review-2) with these figures. The loop_gain row (at least 2) is met
    * - 3
      - tank 2 far above the low-band signal, output under 400 mVppd
      - output row

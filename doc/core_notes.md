@@ -28,7 +28,7 @@ vtune is decoupled inside the core by 20 pF of MIM to vss, because the varactors
 | Csw | 18 x 18 um per side, 80/0.15 um switch across the plates | tank 2 near the low-band signal |
 | core 2 gate feed | 0.35 x 25 um from vdd | keeps core 2's source high, so its drain-source peak stays under 1.92 V, and settles the gate bias in about 50 ns |
 | vtune decoupling | sixteen 25 um squares, 20 pF | ripple of at most 15 mVpp (tune bench, extracted core) |
-| ladder | vbh 1.48 V, vbl 1.03 V, vsw 0.65 V at 1.8 V | 0.8 pF decoupling per tap |
+| ladder | vbh 1.446 V, vbl 1.011 V, vsw 0.624 V at 1.8 V, 15.4 uA (operating point of the ladder alone, tt) | 0.8 pF decoupling per tap |
 | tail degeneration | one res_high_po 0.35 x 3 um (about 4 kohm) per unit | the tail's own flicker noise falls about 13 dB at 0.4 V of headroom |
 | tail bias filter | 0.35 x 1004 um (1 Mohm), sixteen 25 um MIM squares and a 1800/4 um gate capacitor, 80 pF | tail current noise at 1 MHz of 23 to 30 pA/rtHz, and a switching kick of at most 1.2 mV (CI run of ffbe536) |
 | tail switch | 2/0.15 um per unit, in the source | opens the tail without moving its gate |
@@ -44,7 +44,7 @@ The loop-gain bench (`benches/loop_gain.spice`) injects an AC current across one
 
 ## Layout
 
-The core is drawn by `layout/vco_core.tcl` (`make layout`), which places the kit's Magic device generators and joins them with straight metal. The pairs are common-centroid rows (A B B A) with dummies, every varactor finger's gate is contacted at both ends, and each varactor array sits under its series MIM columns with its folded 1 Mohm resistors. Tank nets leave on metal 4. The tails and the reference diode sit in separate rows rather than interdigitated, and the fixed MIM across each tank is one unit rather than two halves of opposite orientation. Each tail's resistor units lie in a row under it, with its source switch below them and its balance device beside it on the control side. The bias filter's MIM units follow the vtune decoupling in the rows below the control channel, the gate capacitor lies under them in three rows, and the 1 Mohm snake sits beside the last row. Core 1's two halves are not mirror images: t1n reaches its Cc coupler, right of core 2, over a long metal 5 crossing and carries 488.2 fF of wiring against 442.3 fF on t1p in the merged extraction, while t2p and t2n are within 0.5%.
+The core is drawn by `layout/vco_core.tcl` (`make layout`), which places the kit's Magic device generators and joins them with straight metal. The pairs are common-centroid rows (A B B A) with dummies, every varactor finger's gate is contacted at both ends, and each varactor array sits under its series MIM columns with its folded 1 Mohm resistors. Tank nets leave on metal 4. The tails and the reference diode sit in separate rows rather than interdigitated, and the fixed MIM across each tank is one unit rather than two halves of opposite orientation. Each tail's resistor units lie in a row under it, with its source switch below them and its balance device beside it on the control side. The bias filter's MIM units follow the vtune decoupling in the rows below the control channel, the gate capacitor lies under them in three rows, and the 1 Mohm snake sits beside the last row. t1n reaches its Cc coupler, right of core 2, over a long metal 5 crossing, and t1p carries an open twin of that crossing 8 um below it, so that core 1's halves carry 483.9 fF (t1p) and 486.9 fF (t1n) of wiring in the merged extraction, 0.6% apart, while t2p and t2n are 0.5% apart (design notes, core 1's symmetry). The bias bank keeps 3 um from t1n's trunk.
 
 signoff extracts the layout (capacitance only), and `scripts/merge_fingers.py` merges Magic's one device a finger back into multi-finger devices with summed widths and junction areas, keeping every extracted capacitor. Every transistor row of `signoff/vco.toml` simulates that netlist, and `signoff/vco_core.toml` holds the drawn core's DRC, LVS and the loop-gain row on it.
 

@@ -82,7 +82,7 @@ The high-band coupling switch and the Cc switch turned off near the top of each 
 
 Each switch's gate is instead fed from its control through 50 kohm (res_high_po 0.35 x 50 um). The channel's own capacitance carries the swing onto the gate, so the gate-source voltage stays near vdd - vsw over the whole cycle and the switch never turns off. A band change still settles in about 2 ns. On the schematic the gate drive went to 0.79 to 0.88 in the high band and 0.65 to 0.76 in the low band, and the pumping between the Cx and Cy sides fell from 75 to 160 mV to under 20 mV. The tune bench prints the ratio at every point (bench notes).
 
-Against an ideal switch (`make ideal-switch`, extracted core, commit ffbe536) the high-band coupling switch moves the tails-off resonance by 0.25% at ss_cold and 0.20% at ff_hot, but the tails-on resonance by 7.18% and 5.49%, and core 2's loop gain is 2.65 and 2.40 against 3.84 and 3.23 with the ideal switch. The gate feed did not change the switch's small-signal on-resistance, which sets the tails-on pull. Wider switches lowered the loop gain (start-up margin, above), so fault 2 stays open with these figures.
+Against an ideal switch (`make ideal-switch`, extracted core, commit a737791) the high-band coupling switch moves the tails-off resonance by 0.19% at ss_cold and 0.17% at ff_hot, but the tails-on resonance by 7.35% and 5.63%, and core 2's loop gain is 2.572 and 2.347 against 3.805 and 3.206 with the ideal switch. On commit ffbe536, before core 1's balancing twin, the same run gave 0.25% and 0.20%, 7.18% and 5.49%, and 2.65 and 2.40 against 3.84 and 3.23. The gate feed did not change the switch's small-signal on-resistance, which sets the tails-on pull. Wider switches lowered the loop gain (start-up margin, above), so fault 2 stays open with these figures.
 
 ## Core 1's symmetry
 
@@ -96,6 +96,17 @@ Core 1's devices, trunks and varactor block are drawn as mirror images about its
 | twin 8 um below, open short of the coupler | 483.9 | 486.9 | 20.9 | not run |
 
 Wiring figures are each node's capacitance to the rest of the core in the merged extraction (`make extracted`); the pushing is the model bench's at tt (`signoff sim signoff/vco.toml model --corner tt`, extracted core). Tank 1's nodes are 0.6% apart in the built core, against 0.5% for tank 2 (332.2 and 334.0 fF). The twin adds about 13 fF across tank 1, so L1 went from 3.8 to 3.75 nH (failures, below). With the twin at one pitch the two gates pushed within 0.7% of each other at tt.
+
+The twin costs core 2 some loop gain in the high band, because it runs over the high-band couplers' Cy plates as t1n's crossing does. The loop-gain bench at tt (`signoff sim signoff/vco.toml loop_gain --corner tt`, extracted core, the layout of commit a737791 with only the twin moved or left out):
+
+| Twin | t1p (fF) | t1n (fF) | core 1's loop gain | core 2's loop gain |
+|---|---|---|---|---|
+| none | 442.4 | not read | 2.437 | 2.602 |
+| 8 um below t1n's crossing (built) | 483.9 | 486.9 | 2.413 | 2.541 |
+| 16 um below | 487.7 | 487.4 | 2.417 | 2.524 |
+| 24 um below | 473.8 | 488.2 | 2.428 | 2.574 |
+
+A twin 8 um above the crossing opened t1n's coupler plate in LVS and was not run. The built twin keeps the halves within 0.6% and core 2's loop gain at the crossings at 2.03 or more (crossing notes), where the loop_gain row asks for 2; without it the least figure there was 2.10 (commit ffbe536).
 
 ## Varactor gate noise
 
