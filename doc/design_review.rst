@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault found in the architecture's reviews, with the test or run that covers it and its state today. Figures come from ``signoff run signoff/vco.toml`` at tt, ss_cold and ff_hot, in the CI run of commit ffbe536, with the core simulated from its extracted layout and the buffer, inductors and logic from their schematics, unless a row says otherwise. The crossings outside CI are in the crossing notes.
+Each row is a fault found in the architecture's reviews, with the test or run that covers it and its state today. Figures come from ``signoff run signoff/vco.toml`` at tt, ss_cold and ff_hot, in the CI run of commit a737791, with the core simulated from its extracted layout and the buffer, inductors and logic from their schematics, unless a row says otherwise. The crossings outside CI are in the crossing notes.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - output row
      - Csw switched in the low band
      - vout_min_mvppd at vtune 0.2 V in the low band, every corner, and the match bench
-     - output row met at every corner (788.9 mVppd at worst, ff_hot, low band at vtune 0.2 V); the match bench gives 783.4 to 818.9 mVppd over its 8 samples at tt
+     - output row met at every corner (786.3 mVppd at worst, ff_hot, low band at vtune 0.2 V); the match bench gives 774.9 to 836.2 mVppd over its 8 samples at tt
    * - 4
      - one varactor group gives Kvco over 1.2 GHz/V
      - Kvco row
@@ -47,7 +47,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - margin
      - per-edge Rp, tail filter, F from .noise
      - model bench pn rows at the three corners (pn_2g5_dbc, pn_3g125_dbc), stretch row printed
-     - the model gives a loaded Q of 6.7 to 7.0 at 2.5 GHz and 7.1 to 7.5 at 3.125 GHz, and F of 5.6 to 7.6 from .noise at the bias point; the white term is -118.1 to -120.0 dBc/Hz. pn_2g5_dbc is -116.08, -116.98 and -115.31 and pn_3g125_dbc -113.47, -114.42 and -112.74 dBc/Hz at tt, ss_cold and ff_hot, so both rows are met with at least 4.7 dB of margin. The stretch row is met at ss_cold only (model notes, datasheet)
+     - the model gives a loaded Q of 6.8 to 7.0 at 2.5 GHz and 7.0 to 7.4 at 3.125 GHz, and F of 5.6 to 7.6 from .noise at the bias point; the white term is -118.0 to -120.0 dBc/Hz. pn_2g5_dbc is -116.14, -117.06 and -115.38 and pn_3g125_dbc -113.41, -114.38 and -112.70 dBc/Hz at tt, ss_cold and ff_hot, so both rows are met with at least 4.7 dB of margin. The stretch row is met at ss_cold only (model notes, datasheet)
    * - 7
      - Leeson's formula misses FM noise of the tuning path and bias resistors
      - hides a phase-noise miss
@@ -71,7 +71,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - CI time
      - both in the tally, rate measured first
      - rate and CI wall time in the README
-     - .ci/run in a clean clone of ffbe536 took 1113 s on 8 cores while other runs shared the machine; a signoff run of vco.toml of the same design spent 599 s on the benches and 444 s on the three faults, and 96 minutes of CPU time (README). The varactor fault now reruns the model bench at every corner
+     - .ci/run in a clean clone of a737791 took 1142 s on 8 cores, 535 s of it on the benches of vco.toml and 509 s on its three faults; its CPU time was not measured, and a signoff run of vco.toml of commit ffbe536 took 96 minutes of CPU time (README). The varactor fault now reruns the model bench at every corner
    * - 11
      - corner reasons left out junction and oxide shifts
      - untested corner
@@ -83,7 +83,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - cosmetic
      - budget reads 60 ns
      - t90_ns at ss_cold
-     - the tails now keep their gates on the filtered bias and switch at their sources, so start-up takes at most 9.52 ns (ss_cold, extracted core)
+     - the tails now keep their gates on the filtered bias and switch at their sources, so start-up takes at most 10.38 ns (ss_cold, extracted core)
    * - second review, case 1
      - four 100 kohm varactor bias resistors give about -107 dBc/Hz of FM noise at 3.125 GHz
      - phase-noise row
@@ -95,7 +95,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - start-up margin
      - Cc opens in the high band, Cx and Cy 1.8 pF, pairs 64 um, tail 2 3.4 mA, L2 3.3 nH (design notes, start-up margin)
      - loop-gain bench, project row loop_gain (at least 2 at the CI corners), and the crossing runs
-     - loop gain 2.43 (tt), 2.65 (ss_cold), 2.21 (ff_hot), the smaller of the two cores, extracted core; at the crossings at least 2.10 (high band, ss at 1.71 V and 85 C, crossing notes)
+     - loop gain 2.41 (tt), 2.57 (ss_cold), 2.19 (ff_hot), the smaller of the two cores, extracted core; at the crossings at least 2.03 (high band, ss at 1.71 V and 85 C, crossing notes)
    * - third review, 15
      - the kit's varactor model has no gate or channel resistance, which hides 12 to 23% of tank 2's loss
      - start-up margin, phase-noise Q
@@ -107,19 +107,19 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - band coverage
      - vco_ind carries port-to-substrate and across-winding capacitance scaled from the kit's spirals; the fixed tank MIMs shrank and the arrays grew
      - tune bench at every corner; inductor test (tests/test_inductor.py)
-     - f_high_ghz 3.429 (tt), 3.493 (ss_cold), 3.362 (ff_hot) GHz on the extracted core with the inductor capacitance in; the bands were re-centred on the extraction (design notes)
+     - f_high_ghz 3.423 (tt), 3.486 (ss_cold), 3.355 (ff_hot) GHz on the extracted core with the inductor capacitance in; the bands were re-centred on the extraction (design notes)
    * - third review, 17
      - vtune carries 59 to 94 mV of ripple at twice the tank frequency behind the bench's 2 kohm
      - frequency and Kvco error, FM sidebands
      - 20 pF of MIM on vtune inside the core
      - tune bench prints the vtune ripple at every point (vtune_ripple_max_mv)
-     - at most 15.7 (tt), 15.8 (ss_cold) and 13.9 (ff_hot) mVpp, extracted core
+     - at most 12.9 (tt), 12.5 (ss_cold) and 11.5 (ff_hot) mVpp, extracted core
    * - third review, 18
      - the coupling switch's gate-drain voltage reaches 1.946 V at ff, 1.89 V and -40 C
      - device limit
      - switch channels at vsw 0.65 V, core 2's gates fed from vdd; every device at least 30 mV under 1.95 V
      - stress_max_v at the CI corners and at every crossing
-     - 1.820 (tt), 1.733 (ss_cold), 1.907 (ff_hot) V on the extracted core, and at most 1.911 V at the crossings (ff at 1.89 V and 85 C, high resistors, low capacitors, crossing notes)
+     - 1.818 (tt), 1.731 (ss_cold), 1.905 (ff_hot) V on the extracted core, and at most 1.909 V at the crossings (ff at 1.89 V, at -40 C and at 85 C with high resistors and low capacitors, crossing notes)
    * - third review, observations
      - at ss_cold a varactor group on its C-V step carries 0.35 to 0.4 GHz/V in two gate nodes; a PLL sees about 0.75 of the static Kvco above about 50 kHz; pair 2 enters triode at the troughs of the high band; vtune below about 0.08 V takes the varactor's gate-source voltage past 1.95 V
      - no failing row
@@ -131,13 +131,13 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - hides a phase-noise miss
      - the model takes the tail's whole drain-current noise in circuit and the pushing measured in transients. The tails keep their gates on vbf, filtered through 1 Mohm and 80 pF, every mirror unit has 4 kohm in its source, and each tail is switched in its source (design notes, tail noise)
      - model bench tail FM term and tail pushing at every corner (``*_fm_tail_dbc``, ``*_push_tail_mhz_ma``, ``*_tail_noise_pa_rthz``); the mode bench's tail settling (project row tail_settle)
-     - fixed: tail current noise 26.5, 22.8 and 29.6 pA/rtHz and tail FM -121.8, -125.2 and -120.2 dBc/Hz at 3.125 GHz at tt, ss_cold and ff_hot, at least 12.2 dB under -108, with pushing of -43.5, -34.2 and -47.0 MHz/mA; at 2.5 GHz the tail FM is -133.4 dBc/Hz or lower. Each tail current is within 1% of its settled value at most 8.93 ns after en and each band change (tail_settle met)
+     - fixed: tail current noise 26.5, 22.8 and 29.6 pA/rtHz and tail FM -121.9, -125.5 and -120.3 dBc/Hz at 3.125 GHz at tt, ss_cold and ff_hot, at least 12.3 dB under -108, with pushing of -42.8, -32.8 and -46.4 MHz/mA; at 2.5 GHz the tail FM is -134.5 dBc/Hz or lower. Each tail current is within 1% of its settled value at most 8.98 ns after en and each band change (tail_settle met)
    * - fourth review, 20
      - the model multiplied the whole Leeson term by (1 + f_c/df) with the pair's own flicker corner and extrapolated the density from f0 with slope 1
      - wrong row figure
      - the factor is gone; every slow source is an FM term from measured pushing and .noise at the offset itself, and the bench prints the 1/f3 corner where the FM sum meets the white term
      - tests/test_model.py (white term by hand, FM term of a tail current, corner) and tests/test_pushing.py (central difference with a factor of 2 and a sign caught, density read at the offset and refused outside the sweep); the model bench's terms at every corner
-     - fixed; pair gates' FM -120.6 to -128.1 dBc/Hz for both devices at the two carriers and three corners (model notes). Pushing linearity was checked once at tt on the earlier core: the tail gave -14.31 and -14.71 MHz/mA at 20 and 40 uA steps, a gate -38.95 and -39.38 MHz/V at 10 and 20 mV
+     - fixed; pair gates' FM -120.7 to -128.7 dBc/Hz for both devices at the two carriers and three corners (model notes). Pushing linearity was checked at tt in the high band, on the earlier core (tail -14.31 and -14.71 MHz/mA at 20 and 40 uA steps, a gate -38.95 and -39.38 MHz/V at 10 and 20 mV) and on the present one (tail -42.99 and -43.03 MHz/mA, gate g2p -66.57 and -66.79 MHz/V)
    * - fourth review, 21
      - the white term's signal power came from (2/pi)I·Rp and F counted the pair at full small-signal gm
      - margin
@@ -149,10 +149,10 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - hides a miss
      - the tune bench holds every slow node at its bias for 12 ns and measures over 56 to 70 ns, with two 300 ns runs that print the drift; the model solves each point from the forced tank's fundamental admittance
      - project row tuning_settle (tune.settle_drift_max_pct at most 0.05%); model_agreement row
-     - drift 0.0091%, 0.0149% and 0.0048% at tt, ss_cold and ff_hot; freq_error_pct 0.095, 0.092 and 0.099% (bench notes, model notes)
+     - drift 0.0100%, 0.0134% and 0.0050% at tt, ss_cold and ff_hot; freq_error_pct 0.087, 0.083 and 0.090% (bench notes, model notes)
    * - fourth review, 23
      - the high-band coupling switch, and the Cc switch in the low band, turn off near the top of each cycle and clip core 2's gate drive
      - margin, and a model error
      - each coupling switch's gate is fed from its control through 50 kohm, so the channel's own capacitance carries the swing onto the gate and the switch stays on over the whole cycle. A transmission gate was tried on the schematic and left out, because between the nfet's and the pfet's conduction there is a dead zone at ss_cold and the pfet cost loop gain (design notes, coupling switches)
      - tune bench gate-drive ratio at every point (``gate_drive_min_high``, ``gate_drive_min_low``), loop_gain row, device_stress row and fault 2's run against an ideal switch
-     - fixed: core 2's gate drive is at least 0.771, 0.707 and 0.794 in the high band and 0.591, 0.554 and 0.619 in the low band at tt, ss_cold and ff_hot (0.53 to 0.60 and 0.51 to 0.67 before, tt, schematic); loop gain 2.21 at worst and every device at least 43 mV under 1.95 V at the CI corners. The tails-on pull against an ideal switch stays as in fault 2
+     - fixed: core 2's gate drive is at least 0.764, 0.698 and 0.787 in the high band and 0.580, 0.542 and 0.608 in the low band at tt, ss_cold and ff_hot (0.53 to 0.60 and 0.51 to 0.67 before, tt, schematic); loop gain 2.19 at worst and every device at least 45 mV under 1.95 V at the CI corners. The tails-on pull against an ideal switch stays as in fault 2

@@ -24,44 +24,44 @@ Edevo is a dual-band LC VCO hard macro for the clock synthesizer of a multi-rate
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit ffbe536, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V, and every point is measured settled (bench notes).
+Every figure below comes from one `signoff run signoff/vco.toml`, the one that `.ci/run` made in a clean clone of commit a737791, at the three corners of the specification (tt: 1.80 V, 27 C; ss_cold: ss, 1.71 V, -40 C, high resistors, low capacitors; ff_hot: ff, 1.89 V, 85 C, low resistors, high capacitors), with the core simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and the buffer, inductors, control logic and bench divider from their schematics. signoff's own table labels these rows "on the schematic" because schematic cells take part in them; the run's cell list reads "vco_core, extracted by the project". Tuning is swept at eight points per band, 0.2 to 1.6 V, and every point is measured settled (bench notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| band_low_edge | at most 2.40 GHz | 2.282 | 2.350 | 2.232 | tune | met |
-| band_high_edge | at least 3.25 GHz | 3.429 | 3.493 | 3.362 | tune | met |
-| band_overlap | at least 1% | 2.44 | 1.42 | 3.75 | tune | met |
-| kvco | at most 1.2 GHz/V | 0.895 | 0.939 | 0.832 | tune | met |
-| output_swing | at least 400 mVppd | 802.0 | 816.7 | 788.9 | tune | met |
-| output_swing_mismatch | at least 400 mVppd, 8 samples | 783.4 to 818.9 | | | match | met |
-| supply_current | at most 12 mA | 8.82 | | | tune | met |
-| startup | at most 200 ns | 8.13 | 9.52 | 8.32 | startup | met |
-| function_typical | at most 200 ns | 8.99 | | | mode | met |
-| function | at most 200 ns | 8.99 | 12.41 | 7.72 | mode | met |
-| device_stress (project row) | at most 1.95 V | 1.820 | 1.733 | 1.907 | tune | met |
-| tail_settle (project row) | at most 200 ns | 5.76 | 8.93 | 4.73 | mode | met |
-| tuning_settle (project row) | at most 0.05% | 0.0091 | 0.0149 | 0.0048 | tune | met |
-| loop_gain (project row) | at least 2 | 2.43 | 2.65 | 2.21 | loop_gain | met |
+| band_low_edge | at most 2.40 GHz | 2.286 | 2.354 | 2.236 | tune | met |
+| band_high_edge | at least 3.25 GHz | 3.423 | 3.486 | 3.355 | tune | met |
+| band_overlap | at least 1% | 2.64 | 1.62 | 3.98 | tune | met |
+| kvco | at most 1.2 GHz/V | 0.892 | 0.938 | 0.829 | tune | met |
+| output_swing | at least 400 mVppd | 799.7 | 813.7 | 786.3 | tune | met |
+| output_swing_mismatch | at least 400 mVppd, 8 samples | 774.9 to 836.2 | | | match | met |
+| supply_current | at most 12 mA | 8.70 | | | tune | met |
+| startup | at most 200 ns | 9.23 | 10.38 | 9.62 | startup | met |
+| function_typical | at most 200 ns | 9.05 | | | mode | met |
+| function | at most 200 ns | 9.05 | 12.45 | 7.71 | mode | met |
+| device_stress (project row) | at most 1.95 V | 1.818 | 1.731 | 1.905 | tune | met |
+| tail_settle (project row) | at most 200 ns | 5.75 | 8.98 | 4.72 | mode | met |
+| tuning_settle (project row) | at most 0.05% | 0.0100 | 0.0134 | 0.0050 | tune | met |
+| loop_gain (project row) | at least 2 | 2.41 | 2.57 | 2.19 | loop_gain | met |
 | varactor_gate_noise (project row) | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | varactor_noise | met |
-| divider_headroom (project row) | at least 0 V | 0.235 | 0.043 | 0.374 | buffer | met |
-| phase_noise_2g5 | at most -108 dBc/Hz | -116.08 | -116.98 | -115.31 | model | met |
-| phase_noise_3g125 | at most -108 dBc/Hz | -113.47 | -114.42 | -112.74 | model | met |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.47 | -114.42 | -112.74 | model | met at ss_cold only |
-| model_agreement | at most 1.5% | 0.095 | 0.092 | 0.099 | model | met |
+| divider_headroom (project row) | at least 0 V | 0.240 | 0.046 | 0.372 | buffer | met |
+| phase_noise_2g5 | at most -108 dBc/Hz | -116.14 | -117.06 | -115.38 | model | met |
+| phase_noise_3g125 | at most -108 dBc/Hz | -113.41 | -114.38 | -112.70 | model | met |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.41 | -114.38 | -112.70 | model | met at ss_cold only |
+| model_agreement | at most 1.5% | 0.087 | 0.083 | 0.090 | model | met |
 | logic_bench | 0 failures | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | logic_routing | 0 violations | 0 | | | flow | met |
 | logic_slack | at least 0 ns | 0.2975 | | | flow | met |
 
-The phase-noise and agreement figures are model estimates, made by the model bench from runs of the extracted core at each corner (model notes). Each phase-noise figure is the power sum of Leeson's white term, with F from `.noise` at the bias point, and the FM of every slow source: the running tail current, each pair device's gate and every varactor gate node, each with its pushing measured in a pair of transients and its density from `.noise` at 1 MHz. Both rows are met at every corner, with at least 7.3 dB of margin at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source, so the tail current's FM at 3.125 GHz is -121.8, -125.2 and -120.2 dBc/Hz at tt, ss_cold and ff_hot although core 2 pushes by 34 to 47 MHz/mA there (design notes, tail noise). At 3.125 GHz array 2's gate resistors (about -117.4 dBc/Hz), the white term (-118.1 to -119.8), the pair gates and the tail are of the same order, and the stretch goal is met at ss_cold only. The model's frequency, solved from the forced tank's fundamental admittance, lies within 0.10% of the settled tuning points at every corner. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
+The phase-noise and agreement figures are model estimates, made by the model bench from runs of the extracted core at each corner (model notes). Each phase-noise figure is the power sum of Leeson's white term, with F from `.noise` at the bias point, and the FM of every slow source: the running tail current, each pair device's gate and every varactor gate node, each with its pushing measured in a pair of transients and its density from `.noise` at 1 MHz. Both rows are met at every corner, with at least 7.3 dB of margin at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source, so the tail current's FM at 3.125 GHz is -121.9, -125.5 and -120.3 dBc/Hz at tt, ss_cold and ff_hot although core 2 pushes by 33 to 46 MHz/mA there (design notes, tail noise). At 3.125 GHz array 2's gate resistors (about -117.2 dBc/Hz), the white term (-118.0 to -119.6), the pair gates and the tail are of the same order, and the stretch goal is met at ss_cold only. The model's frequency, solved from the forced tank's fundamental admittance, lies within 0.09% of the settled tuning points at every corner. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
 
-The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 82833 um2 (a bounding box of about 285 by 293 um, `doc/vco_core_layout.png`) against the plan's 250 by 200 um. The tail bias filter's MIM rows, its gate capacitor under them and its 1 Mohm resistor take most of the growth.
+The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 83752 um2 (a bounding box of about 286 by 293 um, `doc/vco_core_layout.png`) against the plan's 250 by 200 um. The tail bias filter's MIM rows, its gate capacitor under them and its 1 Mohm resistor take most of the growth.
 
-Other figures of the same run: output common mode 1.146 V (tt), 0.985 V (ss_cold), 1.300 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 20.6 uA at tt, 18.2 uA at ss_cold and 23.9 uA at ff_hot, against the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 15.7, 15.8 and 13.9 mVpp. Core 1's and core 2's loop gains are 2.43 and 2.60 at tt, 2.72 and 2.65 at ss_cold, 2.21 and 2.40 at ff_hot. Core 2's gate drive (its gate swing's fundamental over the driving tank's) is at least 0.707 in the high band and 0.554 in the low band. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails phase_noise_3g125 through the model's FM terms, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
+Other figures of the same run: output common mode 1.152 V (tt), 0.991 V (ss_cold), 1.307 V (ff_hot), the lowest over the tuning points; supply current with en low (off_ua, mode bench) 16.2 uA at tt, 14.2 uA at ss_cold and 18.8 uA at ff_hot, within the plan's 20 uA budget, which no row holds; vtune ripple at twice the tank frequency at most 12.9, 12.5 and 11.5 mVpp. Core 1's and core 2's loop gains are 2.41 and 2.54 at tt, 2.70 and 2.57 at ss_cold, 2.19 and 2.35 at ff_hot. Core 2's gate drive (its gate swing's fundamental over the driving tank's) is at least 0.698 in the high band and 0.542 in the low band. In the low band the two pair gates of core 1 push within 0.1% (tt), 2.9% (ss_cold) and 1.0% (ff_hot) of each other. Three planted faults are planted in copies of the project by `signoff run`, and each is caught: `band_switch_on_lb` (core 2's cross-coupling switches on lb_on instead of hb_on, in the schematic and the layout script) fails function_typical, `gate_resistor_100k` (every varactor gate resistor at 100 kohm, schematic and layout) fails phase_noise_3g125 through the model's FM terms, and `lb_on_from_band` (lb_on decoded from band instead of its complement) fails logic_bench. The layout fault `pair1_drain_via` is caught by LVS in the drawn core's own configuration.
 
-The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core of commit ffbe536 (`make -j2 crossings`, `make -j2 kvco-fine`), and every figure holds at every crossing; their figures are in the crossing notes (`doc/crossings.md`). The least loop gain there is 2.10 (core 2, ss at 1.71 V and 85 C), the largest device voltage 1.911 V (ff at 1.89 V and 85 C with high resistors and low capacitors), 8.7 mV inside the 1.92 V that the design keeps to, and the thinnest band overlap 1.37% (sf at 1.71 V and 85 C).
+The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and a 50 mV vtune sweep at tt and ss_cold were run outside CI on the extracted core of commits 61bcbfa to 9cadd90, whose circuit and layout are those of a737791 (`make -j4 crossings`, `make -j2 kvco-fine`), and every figure holds at every crossing; their figures are in the crossing notes (`doc/crossings.md`). The least loop gain there is 2.03 (core 2, ss at 1.71 V and 85 C), the largest device voltage 1.909 V (ff at 1.89 V, at -40 C and at 85 C with high resistors and low capacitors), 11.2 mV inside the 1.92 V that the design keeps to, and the thinnest band overlap 1.56% (sf at 1.71 V and 85 C). The first tune runs of the crossings failed, because the tune bench did not save the buffer sinks' new source-switch nodes and so could not read their device voltages; the bench was mended and the six tune runs repeated.
 
-Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank, with its slow nodes held at their bias for the first 12 ns, and runs 70 ns at a 4 ps largest step, measured over 56 to 70 ns (bench notes). The model bench takes about 3.5 minutes a corner with up to three ngspice runs at once, and the planted varactor fault runs it again at each corner. The whole of `.ci/run` in a clean clone of commit ffbe536, with an empty HOME, took 1113 s on 8 cores (it prints its wall time at its end), while other simulations shared the machine. A `signoff run signoff/vco.toml` of the same design on the same machine took 1045 s of wall time and 96 minutes of CPU time, 599 s on its benches and 444 s on the three planted faults. CI was not run on two cores; by its CPU time two cores would need well over the 30-minute aim.
+Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank, with its slow nodes held at their bias for the first 12 ns, and runs 70 ns at a 4 ps largest step, measured over 56 to 70 ns (bench notes). The model bench takes about 3.5 minutes a corner with up to three ngspice runs at once, and the planted varactor fault runs it again at each corner. The whole of `.ci/run` in a clean clone of commit a737791, with an empty HOME, took 1142 s on 8 cores (it prints its wall time at its end), 535 s of it on the benches of `signoff/vco.toml` and 509 s on its three planted faults, while a short AC run shared the machine. Its CPU time was not measured; a `signoff run signoff/vco.toml` of commit ffbe536 took 96 minutes of CPU time. CI was not run on two cores; by that CPU time two cores would need well over the 30-minute aim.
 
 Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. Core 1's Cc crossing is balanced by a twin run on its other node rather than drawn as a mirror image (design notes, core 1's symmetry). ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point and pushing measured in transients, and no transient-noise check of it was made.
 

@@ -189,11 +189,11 @@ The servos and keepers cost no measurable run time. The model bench runs the sam
 
 The mode bench reads each running tail's current as the voltage across its degeneration resistors (xtail1_s to xtail1_x and so on), averaged over whole cycles of the segment's final tone, about 2 ns. Its settled value is not the segment's last mean, because vbf recovers from each switching kick with a time constant of about 80 us and is still off its rest at the segment's end. vbf rests exactly at the reference node (no DC current flows in the 1 Mohm), so the bench takes V(iref) - V(vbf) over the last window as the remaining offset. Before the transient it runs four operating points (en high in each band, the reference current 1% up and down) and takes each tail's relative sensitivity S to its gate from them, 0.15 to 0.16 %/mV with 4 kohm units (0.24 %/mV with the earlier 2 kohm units). The settled value is the last mean times (1 + S times the offset), and the settling time is where the cycle mean enters and stays within 1% of it.
 
-The bench prints every tail's settling time after en and after each band change, the offset at each segment's end (vbf_offset_EVENT_mv) and the correction (tailN_EVENT_correction_pct), which says how far from settled the segment's end still is. A tail that is not within 1% at its segment's end gets no figure, and the row tail_settle (at most 200 ns) then fails as not measured. A copy of the deck with the reference current held 1% high through the whole transient gave S of 0.241 to 0.243 %/mV in oscillation at tt, against 0.240 from the operating points (schematic, 2 kohm units). In the CI run of commit ffbe536 the offsets at the segments' ends are at most 1.2 mV and the corrections at most 0.18%, and every tail settles within 8.93 ns.
+The bench prints every tail's settling time after en and after each band change, the offset at each segment's end (vbf_offset_EVENT_mv) and the correction (tailN_EVENT_correction_pct), which says how far from settled the segment's end still is. A tail that is not within 1% at its segment's end gets no figure, and the row tail_settle (at most 200 ns) then fails as not measured. A copy of the deck with the reference current held 1% high through the whole transient gave S of 0.241 to 0.243 %/mV in oscillation at tt, against 0.240 from the operating points (schematic, 2 kohm units). In the CI run of commit a737791 the offsets at the segments' ends are at most 1.19 mV and the corrections at most 0.18%, and every tail settles within 8.98 ns.
 
 ## Idle tails
 
-A switched-off tail's source and resistor nodes float behind its open source switch. The mode bench prints each idle tail's two nodes (idle_tailN_s_EVENT_v and idle_tailN_x_EVENT_v, the mean over the last 50 ns of each segment where the tail is off, and over the window with en low) and the lowest and highest of them (idle_tail_min_v, idle_tail_max_v). No row holds them. In a mode bench at ff_hot on the extracted core (`signoff sim signoff/vco.toml mode --corner ff_hot`, run before the bench printed them and read again by the bench's post-processing) they sat between 0.874 and 1.026 V. With its gate on vbf (1.283 V there) each idle tail is left with 0.26 to 0.41 V of gate-source voltage, in weak inversion, and its node rises until its leakage equals the open switch's. So no switch sees more than about 1 V, and a tail that turns on first discharges its source node, which the tail settling times include.
+A switched-off tail's source and resistor nodes float behind its open source switch. The mode bench prints each idle tail's two nodes (idle_tailN_s_EVENT_v and idle_tailN_x_EVENT_v, the mean over the last 50 ns of each segment where the tail is off, and over the window with en low) and the lowest and highest of them (idle_tail_min_v, idle_tail_max_v). No row holds them. In the CI run of commit a737791 (extracted core) they sat between 0.853 and 1.102 V at tt, 0.816 and 1.056 V at ss_cold and 0.874 and 1.026 V at ff_hot. With its gate on vbf (1.283 V at ff_hot, read in the record of a mode bench run at ff_hot on the same circuit) each idle tail there is left with 0.26 to 0.41 V of gate-source voltage, in weak inversion, and its node rises until its leakage equals the open switch's. So no switch sees more than about 1 V, and a tail that turns on first discharges its source node, which the tail settling times include.
 
 ## Gate drive
 

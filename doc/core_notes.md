@@ -30,7 +30,7 @@ vtune is decoupled inside the core by 20 pF of MIM to vss, because the varactors
 | vtune decoupling | sixteen 25 um squares, 20 pF | ripple of at most 15 mVpp (tune bench, extracted core) |
 | ladder | vbh 1.446 V, vbl 1.011 V, vsw 0.624 V at 1.8 V, 15.4 uA (operating point of the ladder alone, tt) | 0.8 pF decoupling per tap |
 | tail degeneration | one res_high_po 0.35 x 3 um (about 4 kohm) per unit | the tail's own flicker noise falls about 13 dB at 0.4 V of headroom |
-| tail bias filter | 0.35 x 1004 um (1 Mohm), sixteen 25 um MIM squares and a 1800/4 um gate capacitor, 80 pF | tail current noise at 1 MHz of 23 to 30 pA/rtHz, and a switching kick of at most 1.2 mV (CI run of ffbe536) |
+| tail bias filter | 0.35 x 1004 um (1 Mohm), sixteen 25 um MIM squares and a 1800/4 um gate capacitor, 80 pF | tail current noise at 1 MHz of 23 to 30 pA/rtHz, and a switching kick of at most 1.2 mV (CI runs of ffbe536 and a737791) |
 | tail switch | 2/0.15 um per unit, in the source | opens the tail without moving its gate |
 | balance device | 9, 12 and 2 fingers of 8/0.5 um | about 0.3 of each tail's gate area |
 | buffer bias filter | 2 kohm, 0.8 pF | for the buffer's sinks only |

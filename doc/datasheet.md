@@ -44,11 +44,11 @@ The control logic decodes en and band into run, lb_on and hb_on and their comple
 | 1 | 0 | 1, 1, 0 | core 1 | Cc closed (tank 1 drives core 2's gates), Csw closed across tank 2, core 2's cross-coupling (Cx, switch, Cy) open | core 1 3.0 mA, core 2 4.5 mA | low band from tank 2, with core 2 as a tuned amplifier |
 | 1 | 1 | 1, 0, 1 | core 2 | core 2's cross-coupling closed, Cc and Csw open | core 1 off, core 2 4.0 mA | high band from tank 2 |
 
-The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run signoff/vco.toml`, extracted core, vtune 0.9 V) the output reaches and keeps 90% of its final swing and stays within 1% of its final frequency 7.4 ns after en rises into the high band, 9.0 ns after a change to the low band and 4.7 ns after the return to the high band at tt. The slowest event at any corner is the change to the low band at ss_cold (12.4 ns). Each running tail's current is within 1% of its settled value at most 5.8 ns (tt), 8.9 ns (ss_cold) and 4.7 ns (ff_hot) after en and each band change, with the tail bias's remaining offset counted (bench notes). With en low the macro draws 20.6 uA at tt, 18.2 uA at ss_cold and 23.9 uA at ff_hot, most of it in the bias ladder, and the residue at the output is at most 1.9 mVppd.
+The buffer sinks (0.6 mA per side) follow run. In the mode bench (`signoff run signoff/vco.toml`, extracted core, vtune 0.9 V) the output reaches and keeps 90% of its final swing and stays within 1% of its final frequency 7.1 ns after en rises into the high band, 9.1 ns after a change to the low band and 4.9 ns after the return to the high band at tt. The slowest event at any corner is the change to the low band at ss_cold (12.5 ns). Each running tail's current is within 1% of its settled value at most 5.8 ns (tt), 9.0 ns (ss_cold) and 4.7 ns (ff_hot) after en and each band change, with the tail bias's remaining offset counted (bench notes). With en low the macro draws 16.2 uA at tt, 14.2 uA at ss_cold and 18.8 uA at ff_hot, most of it in the bias ladder, and the residue at the output is at most 2.9 mVppd. A switched-off tail's source node floats between 0.82 and 1.10 V behind its open switch (bench notes, idle tails).
 
 ## Results
 
-Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit ffbe536, unless its source says otherwise.
+Every figure in this section comes from one `signoff run signoff/vco.toml` at the specification's three corners, the one that `.ci/run` made in a clean clone of commit a737791, unless its source says otherwise.
 
 | Corner | Process | vdd | Temperature | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -69,57 +69,57 @@ Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps, and every
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| band_low_edge | at most 2.40 GHz | 2.282 | 2.350 | 2.232 | extracted | met |
-| band_high_edge | at least 3.25 GHz | 3.429 | 3.493 | 3.362 | extracted | met |
-| band_overlap | at least 1% | 2.44 | 1.42 | 3.75 | extracted | met |
-| kvco | at most 1.2 GHz/V | 0.895 | 0.939 | 0.832 | extracted | met |
-| output_swing | at least 400 mVppd | 802.0 | 816.7 | 788.9 | extracted | met |
-| output_swing_mismatch | at least 400 mVppd, 8 samples at tt | 783.4 to 818.9 | | | extracted | met |
-| supply_current | at most 12 mA, at tt | 8.82 | | | extracted | met |
-| startup | at most 200 ns | 8.13 | 9.52 | 8.32 | extracted | met |
-| function_typical | at most 200 ns, at tt | 8.99 | | | extracted | met |
-| function | at most 200 ns | 8.99 | 12.41 | 7.72 | extracted | met |
-| phase_noise_2g5 | at most -108 dBc/Hz | -116.08 | -116.98 | -115.31 | model | met |
-| phase_noise_3g125 | at most -108 dBc/Hz | -113.47 | -114.42 | -112.74 | model | met |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.47 | -114.42 | -112.74 | model | met at ss_cold only |
-| model_agreement | at most 1.5% | 0.095 | 0.092 | 0.099 | model against extracted | met |
+| band_low_edge | at most 2.40 GHz | 2.286 | 2.354 | 2.236 | extracted | met |
+| band_high_edge | at least 3.25 GHz | 3.423 | 3.486 | 3.355 | extracted | met |
+| band_overlap | at least 1% | 2.64 | 1.62 | 3.98 | extracted | met |
+| kvco | at most 1.2 GHz/V | 0.892 | 0.938 | 0.829 | extracted | met |
+| output_swing | at least 400 mVppd | 799.7 | 813.7 | 786.3 | extracted | met |
+| output_swing_mismatch | at least 400 mVppd, 8 samples at tt | 774.9 to 836.2 | | | extracted | met |
+| supply_current | at most 12 mA, at tt | 8.70 | | | extracted | met |
+| startup | at most 200 ns | 9.23 | 10.38 | 9.62 | extracted | met |
+| function_typical | at most 200 ns, at tt | 9.05 | | | extracted | met |
+| function | at most 200 ns | 9.05 | 12.45 | 7.71 | extracted | met |
+| phase_noise_2g5 | at most -108 dBc/Hz | -116.14 | -117.06 | -115.38 | model | met |
+| phase_noise_3g125 | at most -108 dBc/Hz | -113.41 | -114.38 | -112.70 | model | met |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.41 | -114.38 | -112.70 | model | met at ss_cold only |
+| model_agreement | at most 1.5% | 0.087 | 0.083 | 0.090 | model against extracted | met |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | logic_routing | 0 violations | 0 | | | routed logic | met |
 | logic_slack | at least 0 ns | 0.2975 | | | routed logic | met |
 
-The weakest output is the low band at vtune 0.2 V at tt and ff_hot, where tank 2 sits furthest above the low-band signal. Start-up from noise takes under 10 ns at every corner, because the tail gates sit at their bias before en rises and only the source switches close. The band overlap is thinnest at ss_cold (1.42% against 1%). The phase-noise rows are met with at least 4.7 dB of margin and are discussed below. The model's frequency, solved from the extracted core's fundamental admittance at the oscillation amplitude, lies within 0.10% of the settled tuning points at every corner. The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
+The weakest output is the low band at vtune 0.2 V at tt and ff_hot, where tank 2 sits furthest above the low-band signal. Start-up from noise takes under 10 ns at every corner, because the tail gates sit at their bias before en rises and only the source switches close. The band overlap is thinnest at ss_cold (1.62% against 1%). The phase-noise rows are met with at least 4.7 dB of margin and are discussed below. The model's frequency, solved from the extracted core's fundamental admittance at the oscillation amplitude, lies within 0.09% of the settled tuning points at every corner. The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
 
 ### Project rows
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|
-| device_stress | at most 1.95 V | 1.820 | 1.733 | 1.907 | extracted | met |
-| tail_settle | at most 200 ns | 5.76 | 8.93 | 4.73 | extracted | met |
-| tuning_settle | at most 0.05% | 0.0091 | 0.0149 | 0.0048 | extracted | met |
-| loop_gain | at least 2 | 2.43 | 2.65 | 2.21 | extracted | met |
+| device_stress | at most 1.95 V | 1.818 | 1.731 | 1.905 | extracted | met |
+| tail_settle | at most 200 ns | 5.75 | 8.98 | 4.72 | extracted | met |
+| tuning_settle | at most 0.05% | 0.0100 | 0.0134 | 0.0050 | extracted | met |
+| loop_gain | at least 2 | 2.41 | 2.57 | 2.19 | extracted | met |
 | varactor_gate_noise | at most 10 nV/rtHz at 1 MHz | 9.78 | 9.70 | 9.60 | schematic | met |
-| divider_headroom | at least 0 V | 0.235 | 0.043 | 0.374 | schematic | met |
+| divider_headroom | at least 0 V | 0.240 | 0.046 | 0.372 | schematic | met |
 
-The loop gain is the small-signal figure of each core at the bottom of its band, with the varactors' estimated series resistance included. Core 2's loop gain in the high band is 2.60 at tt, 2.65 at ss_cold and 2.40 at ff_hot. The design review asks for 2.5 there in its band-switch item, so that item stays open. The varactor gate noise holds with little margin, because array 2 is small and puts little capacitance on each gate node to filter its 1 Mohm resistor. The divider keeps only 43 mV of headroom at ss_cold.
+The loop gain is the small-signal figure of each core at the bottom of its band, with the varactors' estimated series resistance included. Core 2's loop gain in the high band is 2.54 at tt, 2.57 at ss_cold and 2.35 at ff_hot. The design review asks for 2.5 there in its band-switch item, so that item stays open. The varactor gate noise holds with little margin, because array 2 is small and puts little capacitance on each gate node to filter its 1 Mohm resistor. The divider keeps only 46 mV of headroom at ss_cold. The largest buffer device voltage is vdd itself, across the gate of each sink's always-on source switch.
 
 ### Other figures
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| supply current, worse band, largest over vtune (mA) | 8.82 | 8.73 | 8.89 | extracted |
-| supply current with en low (uA) | 20.6 | 18.2 | 23.9 | extracted |
-| output common mode, lowest over vtune (V) | 1.146 | 0.985 | 1.300 | extracted |
-| start-up to 90%, low band, high band, vtune 0.2 V (ns) | 7.60, 8.13 | 9.52, 9.35 | 7.98, 8.32 | extracted |
-| loop gain, core 1, core 2 | 2.43, 2.60 | 2.72, 2.65 | 2.21, 2.40 | extracted |
-| gate drive of core 2, smallest, high band, low band | 0.771, 0.591 | 0.707, 0.554 | 0.794, 0.619 | extracted |
-| vtune ripple at twice the tank frequency, largest (mVpp) | 15.7 | 15.8 | 13.9 | extracted |
+| supply current, worse band, largest over vtune (mA) | 8.70 | 8.64 | 8.76 | extracted |
+| supply current with en low (uA) | 16.2 | 14.2 | 18.8 | extracted |
+| output common mode, lowest over vtune (V) | 1.152 | 0.991 | 1.307 | extracted |
+| start-up to 90%, low band, high band, vtune 0.2 V (ns) | 9.23, 8.27 | 10.38, 9.45 | 9.62, 8.47 | extracted |
+| loop gain, core 1, core 2 | 2.41, 2.54 | 2.70, 2.57 | 2.19, 2.35 | extracted |
+| gate drive of core 2, smallest, high band, low band | 0.764, 0.580 | 0.698, 0.542 | 0.787, 0.608 | extracted |
+| vtune ripple at twice the tank frequency, largest (mVpp) | 12.9 | 12.5 | 11.5 | extracted |
 | tail currents, core 1, core 2 in the high band (mA) | 2.99, 3.99 | 2.97, 3.95 | 3.01, 4.01 | model, bias point |
-| buffer gain at 2.4 GHz, 3.25 GHz, 0.65 Vppd in | 0.909, 0.879 | 0.917, 0.888 | 0.893, 0.860 | schematic |
-| buffer supply current (mA) | 1.30 | 1.25 | 1.32 | schematic |
-| divider tail current (mA) | 0.400 | 0.383 | 0.412 | schematic |
+| buffer gain at 2.4 GHz, 3.25 GHz, 0.65 Vppd in | 0.904, 0.869 | 0.913, 0.881 | 0.887, 0.849 | schematic |
+| buffer supply current (mA) | 1.19 | 1.16 | 1.20 | schematic |
+| divider tail current (mA) | 0.401 | 0.384 | 0.413 | schematic |
 | divider input capacitance per side at 3 GHz (fF) | 11.4 | 11.7 | 11.1 | schematic |
-| largest buffer device voltage (V) | 1.21 | 1.22 | 1.20 | schematic |
+| largest buffer device voltage (V) | 1.80 | 1.71 | 1.89 | schematic |
 
 The gate drive is the fundamental of core 2's differential gate swing over that of the tank that drives it, at the weakest tuning point of each band.
 
@@ -131,18 +131,18 @@ The tune bench gives the output frequency at each tuning point (GHz, extracted).
 
 | vtune (V) | tt low | tt high | ss_cold low | ss_cold high | ff_hot low | ff_hot high |
 |---|---|---|---|---|---|---|
-| 0.2 | 2.282 | 2.947 | 2.350 | 3.013 | 2.232 | 2.881 |
-| 0.4 | 2.379 | 3.010 | 2.483 | 3.096 | 2.302 | 2.928 |
-| 0.6 | 2.534 | 3.102 | 2.671 | 3.209 | 2.425 | 3.004 |
-| 0.8 | 2.713 | 3.207 | 2.844 | 3.319 | 2.591 | 3.102 |
-| 1.0 | 2.861 | 3.300 | 2.969 | 3.404 | 2.756 | 3.199 |
-| 1.2 | 2.962 | 3.368 | 3.038 | 3.460 | 2.882 | 3.277 |
-| 1.4 | 3.009 | 3.411 | 3.054 | 3.488 | 2.959 | 3.332 |
-| 1.6 | 3.019 | 3.429 | 3.056 | 3.493 | 2.989 | 3.362 |
-| steepest slope (GHz/V) | 0.895 | 0.525 | 0.939 | 0.561 | 0.832 | 0.490 |
-| shallowest slope (GHz/V) | 0.051 | 0.090 | 0.008 | 0.027 | 0.146 | 0.150 |
+| 0.2 | 2.286 | 2.941 | 2.354 | 3.006 | 2.236 | 2.874 |
+| 0.4 | 2.383 | 3.003 | 2.486 | 3.090 | 2.306 | 2.921 |
+| 0.6 | 2.537 | 3.096 | 2.673 | 3.203 | 2.428 | 2.997 |
+| 0.8 | 2.715 | 3.202 | 2.846 | 3.315 | 2.594 | 3.095 |
+| 1.0 | 2.863 | 3.295 | 2.970 | 3.400 | 2.758 | 3.193 |
+| 1.2 | 2.963 | 3.363 | 3.038 | 3.456 | 2.884 | 3.272 |
+| 1.4 | 3.008 | 3.405 | 3.053 | 3.482 | 2.960 | 3.326 |
+| 1.6 | 3.018 | 3.423 | 3.055 | 3.486 | 2.988 | 3.355 |
+| steepest slope (GHz/V) | 0.892 | 0.530 | 0.938 | 0.567 | 0.828 | 0.493 |
+| shallowest slope (GHz/V) | 0.049 | 0.085 | 0.008 | 0.024 | 0.142 | 0.146 |
 
-The steepest slope lies between 0.4 and 0.8 V in every band and corner, and the slope collapses above 1.2 V, most at ss_cold. Near 1.6 V the slope is 3 to 117 times smaller than the steepest slope of the same band and corner, so a loop that parks vtune there sees much less gain. Every corner covers 2.40 GHz in the low band and 3.25 GHz in the high band, but no single band covers 2.989 to 3.013 GHz at all three corners, because the low band tops out at 2.989 GHz at ff_hot and the high band starts at 3.013 GHz at ss_cold. The band for a carrier near 3 GHz must therefore be chosen per part, for example by a calibration, and not by a fixed frequency threshold. The fine vtune sweep in the crossing notes, run outside CI, finds local slopes somewhat steeper than this eight-point grid.
+The steepest slope lies between 0.4 and 0.8 V in every band and corner, and the slope collapses above 1.2 V, most at ss_cold. Near 1.6 V the slope is 3 to 117 times smaller than the steepest slope of the same band and corner, so a loop that parks vtune there sees much less gain. Every corner covers 2.40 GHz in the low band and 3.25 GHz in the high band, but no single band covers 2.988 to 3.006 GHz at all three corners, because the low band tops out at 2.988 GHz at ff_hot and the high band starts at 3.006 GHz at ss_cold. The band for a carrier near 3 GHz must therefore be chosen per part, for example by a calibration, and not by a fixed frequency threshold. The fine vtune sweep in the crossing notes, run outside CI, finds local slopes somewhat steeper than this eight-point grid.
 
 ### Kvco at the carriers, dynamic Kvco and pin capacitance
 
@@ -150,22 +150,22 @@ Each varactor's gate is AC-coupled to its tank and biased from the ladder throug
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| 2.5 GHz, low band: vtune (V) | 0.561 | 0.424 | 0.695 | model |
-| static Kvco (GHz/V) | 0.832 | 0.811 | 0.842 | model |
-| dynamic to static Kvco ratio | 0.777 | 0.752 | 0.799 | model |
-| dynamic Kvco (GHz/V) | 0.647 | 0.610 | 0.673 | model |
-| vtune pin capacitance at 1 MHz (pF) | 27.10 | 25.15 | 29.16 | model |
-| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -124.61 | -124.83 | -124.50 | model |
-| 3.125 GHz, high band: vtune (V) | 0.641 | 0.456 | 0.840 | model |
-| static Kvco (GHz/V) | 0.515 | 0.544 | 0.508 | model |
-| dynamic to static Kvco ratio | 0.762 | 0.714 | 0.791 | model |
-| dynamic Kvco (GHz/V) | 0.393 | 0.388 | 0.402 | model |
-| vtune pin capacitance at 1 MHz (pF) | 26.51 | 24.87 | 28.14 | model |
-| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -128.77 | -128.30 | -128.90 | model |
+| 2.5 GHz, low band: vtune (V) | 0.558 | 0.420 | 0.691 | model |
+| static Kvco (GHz/V) | 0.826 | 0.801 | 0.835 | model |
+| dynamic to static Kvco ratio | 0.765 | 0.742 | 0.787 | model |
+| dynamic Kvco (GHz/V) | 0.632 | 0.594 | 0.657 | model |
+| vtune pin capacitance at 1 MHz (pF) | 27.14 | 25.20 | 29.19 | model |
+| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -124.67 | -124.94 | -124.58 | model |
+| 3.125 GHz, high band: vtune (V) | 0.653 | 0.467 | 0.854 | model |
+| static Kvco (GHz/V) | 0.522 | 0.561 | 0.508 | model |
+| dynamic to static Kvco ratio | 0.749 | 0.700 | 0.776 | model |
+| dynamic Kvco (GHz/V) | 0.391 | 0.393 | 0.395 | model |
+| vtune pin capacitance at 1 MHz (pF) | 26.43 | 24.79 | 28.06 | model |
+| phase noise at 1 MHz from 1 nV/rtHz on vtune (dBc/Hz) | -128.66 | -128.04 | -128.89 | model |
 
-The pin capacitance is the 20 pF of decoupling inside the core plus the varactor arrays, with the bench's 2 kohm tuning source taken out. With that 2 kohm it makes a pole near 3 MHz (by hand), which the loop filter must allow for. The varactors also pump the tuning line at twice the tank frequency, and behind the bench's 2 kohm the vtune pin carries up to 15.8 mVpp of ripple (ss_cold, extracted). The spur this gives was not computed.
+The pin capacitance is the 20 pF of decoupling inside the core plus the varactor arrays, with the bench's 2 kohm tuning source taken out. With that 2 kohm it makes a pole near 3 MHz (by hand), which the loop filter must allow for. The varactors also pump the tuning line at twice the tank frequency, and behind the bench's 2 kohm the vtune pin carries up to 12.9 mVpp of ripple (tt, extracted). The spur this gives was not computed.
 
-The tuning-noise sensitivity is the phase noise at 1 MHz that a white 1 nV/rtHz on vtune gives through the static Kvco. For another density, add 20·log10 of it in nV/rtHz. Because 1 MHz lies above the doublets, the dynamic Kvco would give 1.9 to 2.9 dB less (by hand, from the ratios above). The phase-noise estimate below takes the tuning source as noiseless, so the loop filter's own noise must be added to it.
+The tuning-noise sensitivity is the phase noise at 1 MHz that a white 1 nV/rtHz on vtune gives through the static Kvco. For another density, add 20·log10 of it in nV/rtHz. Because 1 MHz lies above the doublets, the dynamic Kvco would give 2.1 to 3.1 dB less (by hand, from the ratios above). The phase-noise estimate below takes the tuning source as noiseless, so the loop filter's own noise must be added to it.
 
 ## Phase noise
 
@@ -173,28 +173,28 @@ ngspice has no periodic noise analysis, so phase noise is a model estimate (mode
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.5 GHz: loaded Q | 6.94 | 6.74 | 7.03 |
-| noise factor F at the bias point | 5.94 | 6.21 | 5.64 |
-| white term | -119.15 | -120.03 | -118.36 |
-| tail pushing (MHz/mA) | -7.42 | 0.17 | -11.85 |
+| 2.5 GHz: loaded Q | 6.95 | 6.76 | 7.04 |
+| noise factor F at the bias point | 5.88 | 6.16 | 5.58 |
+| white term | -119.16 | -120.04 | -118.38 |
+| tail pushing (MHz/mA) | -5.94 | 2.06 | -10.40 |
 | tail current noise (pA/rtHz) | 22.9 | 19.7 | 25.6 |
-| tail current FM | -138.40 | -172.59 | -133.38 |
-| pair gates FM, both | -125.72 | -128.08 | -124.15 |
-| varactor gates FM, eight nodes | -120.14 | -120.68 | -119.76 |
-| 1/f³ corner (MHz) | 1.02 | 1.01 | 1.01 |
-| pn_2g5_dbc, the row's figure | -116.08 | -116.98 | -115.31 |
-| 3.125 GHz: loaded Q | 7.43 | 7.13 | 7.53 |
-| noise factor F at the bias point | 7.50 | 7.65 | 7.23 |
-| white term | -119.00 | -119.77 | -118.06 |
-| tail pushing (MHz/mA) | -43.52 | -34.25 | -46.97 |
+| tail current FM | -140.33 | -150.88 | -134.51 |
+| pair gates FM, both | -126.14 | -128.74 | -124.53 |
+| varactor gates FM, eight nodes | -120.15 | -120.74 | -119.77 |
+| 1/f³ corner (MHz) | 1.00 | 0.99 | 1.00 |
+| pn_2g5_dbc, the row's figure | -116.14 | -117.06 | -115.38 |
+| 3.125 GHz: loaded Q | 7.35 | 7.04 | 7.44 |
+| noise factor F at the bias point | 7.42 | 7.55 | 7.14 |
+| white term | -118.89 | -119.62 | -117.96 |
+| tail pushing (MHz/mA) | -42.84 | -32.80 | -46.37 |
 | tail current noise (pA/rtHz) | 26.5 | 22.8 | 29.6 |
-| tail current FM | -121.78 | -125.16 | -120.15 |
-| pair gates FM, both | -121.31 | -122.75 | -120.57 |
-| varactor gates FM, eight nodes | -117.37 | -117.64 | -117.17 |
-| 1/f³ corner (MHz) | 2.08 | 1.84 | 2.06 |
-| pn_3g125_dbc, the row's figure | -113.47 | -114.42 | -112.74 |
+| tail current FM | -121.92 | -125.54 | -120.27 |
+| pair gates FM, both | -121.44 | -123.62 | -120.65 |
+| varactor gates FM, eight nodes | -117.19 | -117.35 | -117.07 |
+| 1/f³ corner (MHz) | 2.03 | 1.75 | 2.00 |
+| pn_3g125_dbc, the row's figure | -113.41 | -114.38 | -112.70 |
 
-Both rows are met at every corner, by at least 7.3 dB at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail current's FM lies 12.2 to 17.2 dB under the specification's -108 dBc/Hz at 3.125 GHz, because the tail bias is filtered far below 1 MHz and every mirror unit is degenerated (design notes). At 3.125 GHz no single term dominates: array 2's gate resistors, the white term, the pair gates and the tail each lie between -117 and -122 dBc/Hz, so the stretch goal of -114 dBc/Hz is met at ss_cold only and missed by 0.5 dB at tt and 1.3 dB at ff_hot. Core 2 pushes by 34 to 47 MHz/mA at 3.125 GHz, more than the 3 to 34 MHz/mA it did while its coupling switches clipped the gate drive.
+Both rows are met at every corner, by at least 7.3 dB at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail current's FM lies 12.3 to 17.5 dB under the specification's -108 dBc/Hz at 3.125 GHz, because the tail bias is filtered far below 1 MHz and every mirror unit is degenerated (design notes). At 3.125 GHz no single term dominates: array 2's gate resistors, the white term, the pair gates and the tail each lie between -117 and -122 dBc/Hz, so the stretch goal of -114 dBc/Hz is met at ss_cold only and missed by 0.6 dB at tt and 1.3 dB at ff_hot. Core 2 pushes by 33 to 46 MHz/mA at 3.125 GHz, more than the 3 to 34 MHz/mA it did while its coupling switches clipped the gate drive.
 
 The row's white term uses F at the bias point, as the specification asks. With the pair's share scaled by the model's own large-signal compression (about 0.32) F falls to 2.6 to 3.2 and the white term by 3.5 to 3.9 dB, which the model bench prints beside it. The model leaves out the pair's cyclostationary weighting, core 2's noise in the low band, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise. Its varactor loss is an estimate of 120 ohm per finger.
 
@@ -225,4 +225,4 @@ The row's white term uses F at the bias point, as the specification asks. With t
 - Frequency pushing by vdd, supply rejection and sensitivity to iref were not run. Supply and temperature move only with the corners.
 - The spur from the vtune ripple and the phase noise added by a real loop filter were not computed.
 - The analog benches use the synthesised netlist of the control logic. The routed logic enters only the flow's routing and slack rows.
-- CI with the present benches was run on 8 cores only. Its CPU time is about 96 minutes, so two cores would need over 45 minutes.
+- CI with the present benches was run on 8 cores only. Its CPU time was about 96 minutes in the run of commit ffbe536 and was not measured again, so two cores would need over 45 minutes.

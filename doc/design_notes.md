@@ -135,4 +135,4 @@ The varactor bench (`benches/varactor_noise.spice`, the project row varactor_gat
 - With 20 pF on vbf the tails' currents missed their settled values by 1.1 to 1.3% at the end of the low-band and high-band segments of the mode bench at tt, extracted core. vbf fell by 3.3 mV at en and by 1.2 and 2 mV more at the two band changes, and recovered with a time constant of 22 us. A bench with the tail's drain held at 1.0 V had shown under 0.4%, because it missed the drains' swing coupled through the tail's gate-drain capacitance and the controls' wiring. A 60 pF gate capacitor (nfet 1800/4 um, under the MIM rows) brought the offsets to 1.0, 1.3 and 1.6 mV and the corrections to 0.24 to 0.39%.
 - At ss_cold the low band's frequency still rose by 0.110% after a 16 to 30 ns window, and by 0.047% after 46 to 60 ns, with a time constant of 30 to 35 ns that no held node sets (core 1's tail node and tail gate move by about 3 mV). The window moved to 56 to 70 ns.
 - With t1p's twin one m5 pitch (3.2 um) below t1n's crossing, tank 1's nodes carried 35.2 fF to each other against 15.2 fF before, and capacitance between the two nodes loads the tank twice as hard as the same capacitance to ground. The low band's top fell from 3.019 to 2.968 GHz at tt and the band overlap to 0.842%, under the 1% row (tune bench, tt, extracted core). The twin moved to 8 um below the crossing and stops short of t1n's coupler plate, which brings the mutual capacitance to 20.9 fF, and L1 went from 3.8 to 3.75 nH. The tune bench at tt then gave 2.572% overlap, 2.286 GHz at the low band's bottom and 802.8 mVppd.
-- With en low the core drew 20.6 uA at tt, 18.2 at ss_cold and 23.9 at ff_hot (mode bench, CI of commit ffbe536), over the plan's 20 uA budget, because the bias ladder alone drew 19.8 uA at tt. Its four resistors were lengthened by 1.3 times, which moves the taps by under 2 mV, and the mode bench at ff_hot then read 18.78 uA (`signoff sim signoff/vco.toml mode --corner ff_hot`, extracted core).
+- With en low the core drew 20.6 uA at tt, 18.2 at ss_cold and 23.9 at ff_hot (mode bench, CI of commit ffbe536), over the plan's 20 uA budget, because the bias ladder alone drew 19.8 uA at tt. Its four resistors were lengthened by 1.3 times, which moves the taps by under 2 mV, and the mode bench at ff_hot then read 18.78 uA (`signoff sim signoff/vco.toml mode --corner ff_hot`, extracted core). The CI run of commit a737791 gives 16.21, 14.24 and 18.78 uA at tt, ss_cold and ff_hot.

@@ -46,40 +46,40 @@ The model leaves out, and the command log lists: the pair's cyclostationary weig
 
 ## Results
 
-These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit ffbe536, at tt, ss_cold and ff_hot, with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
+These figures come from the model bench of the `signoff run signoff/vco.toml` that `.ci/run` made in a clean clone of commit a737791, at tt, ss_cold and ff_hot, with the core from its extraction. The pushing and the densities are the transistors', and the levels are model estimates at 1 MHz offset in dBc/Hz.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.5 GHz: vtune (V) | 0.561 | 0.424 | 0.695 |
-| amplitude (mV, differential peak) | 1037 | 1050 | 1005 |
-| loaded Q | 6.94 | 6.74 | 7.03 |
-| F at the bias point, compressed | 5.94, 2.60 | 6.21, 2.60 | 5.64, 2.58 |
-| white term | -119.15 | -120.03 | -118.36 |
-| tail pushing (MHz/mA) | -7.42 | 0.17 | -11.85 |
+| 2.5 GHz: vtune (V) | 0.558 | 0.420 | 0.691 |
+| amplitude (mV, differential peak) | 1026 | 1037 | 994 |
+| loaded Q | 6.95 | 6.76 | 7.04 |
+| F at the bias point, compressed | 5.88, 2.60 | 6.16, 2.60 | 5.58, 2.58 |
+| white term | -119.16 | -120.04 | -118.38 |
+| tail pushing (MHz/mA) | -5.94 | 2.06 | -10.40 |
 | tail current noise (pA/rtHz) | 22.9 | 19.7 | 25.6 |
-| pair gate pushing, t1n and t1p (MHz/V) | -43.0, -37.9 | -34.4, -30.4 | -48.8, -42.6 |
-| tail current FM | -138.40 | -172.59 | -133.38 |
-| pair gates FM, both | -125.72 | -128.08 | -124.15 |
-| varactor gates FM, eight nodes | -120.14 | -120.68 | -119.76 |
-| 1/f³ corner (MHz) | 1.02 | 1.01 | 1.01 |
-| pn_2g5_dbc | -116.08 | -116.98 | -115.31 |
-| 3.125 GHz: vtune (V) | 0.641 | 0.456 | 0.840 |
-| amplitude (mV, differential peak) | 1431 | 1418 | 1370 |
-| loaded Q | 7.43 | 7.13 | 7.53 |
-| F at the bias point, compressed | 7.50, 3.11 | 7.65, 3.23 | 7.23, 3.10 |
-| white term | -119.00 | -119.77 | -118.06 |
-| tail pushing (MHz/mA) | -43.52 | -34.25 | -46.97 |
+| pair gate pushing, t1n and t1p (MHz/V) | -38.6, -38.6 | -29.7, -30.5 | -44.1, -43.7 |
+| tail current FM | -140.33 | -150.88 | -134.51 |
+| pair gates FM, both | -126.14 | -128.74 | -124.53 |
+| varactor gates FM, eight nodes | -120.15 | -120.74 | -119.77 |
+| 1/f³ corner (MHz) | 1.00 | 0.99 | 1.00 |
+| pn_2g5_dbc | -116.14 | -117.06 | -115.38 |
+| 3.125 GHz: vtune (V) | 0.653 | 0.467 | 0.854 |
+| amplitude (mV, differential peak) | 1412 | 1392 | 1351 |
+| loaded Q | 7.35 | 7.04 | 7.44 |
+| F at the bias point, compressed | 7.42, 3.13 | 7.55, 3.26 | 7.14, 3.12 |
+| white term | -118.89 | -119.62 | -117.96 |
+| tail pushing (MHz/mA) | -42.84 | -32.80 | -46.37 |
 | tail current noise (pA/rtHz) | 26.5 | 22.8 | 29.6 |
-| pair gate pushing, g2n and g2p (MHz/V) | -69.4, -68.1 | -59.6, -64.6 | -69.6, -69.9 |
-| tail current FM | -121.78 | -125.16 | -120.15 |
-| pair gates FM, both | -121.31 | -122.75 | -120.57 |
-| varactor gates FM, eight nodes | -117.37 | -117.64 | -117.17 |
-| 1/f³ corner (MHz) | 2.08 | 1.84 | 2.06 |
-| pn_3g125_dbc | -113.47 | -114.42 | -112.74 |
+| pair gate pushing, g2n and g2p (MHz/V) | -67.6, -68.0 | -56.4, -56.0 | -68.8, -69.5 |
+| tail current FM | -121.92 | -125.54 | -120.27 |
+| pair gates FM, both | -121.44 | -123.62 | -120.65 |
+| varactor gates FM, eight nodes | -117.19 | -117.35 | -117.07 |
+| 1/f³ corner (MHz) | 2.03 | 1.75 | 2.00 |
+| pn_3g125_dbc | -113.41 | -114.38 | -112.70 |
 
-Both rows are met at every corner. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source (design notes, tail noise), so the tail current's noise at 1 MHz fell from 843 to 1026 pA/rtHz in the run of commit cd6194c to 23 to 30 pA/rtHz. Core 2 now pushes by 34 to 47 MHz/mA at 3.125 GHz, against 3 to 34 MHz/mA before, because its coupling switches no longer clip the gate drive and the swing grew. At 3.125 GHz the white term, array 2's gate resistors, the pair's gates and the tail each lie between -117 and -122 dBc/Hz, and no single term sets the row. The stretch goal of -114 dBc/Hz is met at ss_cold and missed by 0.5 dB at tt and 1.3 dB at ff_hot.
+Both rows are met at every corner. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source (design notes, tail noise), so the tail current's noise at 1 MHz fell from 843 to 1026 pA/rtHz in the run of commit cd6194c to 23 to 30 pA/rtHz. Core 2 now pushes by 33 to 46 MHz/mA at 3.125 GHz, against 3 to 34 MHz/mA before, because its coupling switches no longer clip the gate drive and the swing grew. At 3.125 GHz the white term, array 2's gate resistors, the pair's gates and the tail each lie between -117 and -122 dBc/Hz, and no single term sets the row. The stretch goal of -114 dBc/Hz is met at ss_cold and missed by 0.6 dB at tt and 1.3 dB at ff_hot.
 
-In the low band the gate on t1n pushes 12 to 15% harder than the one on t1p, while in the high band g2n and g2p are within 8% at ss_cold and 2% elsewhere. Tank 1's extracted wiring is not symmetric (t1n carries 488.2 fF and t1p 442.3 fF to the rest of the core), which is a likely cause and was not checked apart. The pair's gates add -124 to -128 dBc/Hz at 2.5 GHz, under the varactor and white terms.
+In the low band the gates on t1n and t1p push within 0.1% (tt), 2.9% (ss_cold) and 1.0% (ff_hot) of each other, and in the high band g2n and g2p within 0.8% at every corner. In the CI run of commit ffbe536, before t1p carried its twin of t1n's crossing, t1n carried 488.2 fF of wiring against 442.3 fF on t1p and its gate pushed 12 to 15% harder (design notes, core 1's symmetry). The pair's gates add -124.5 to -128.7 dBc/Hz at 2.5 GHz, under the varactor and white terms.
 
 ## Agreement with the transistors
 
@@ -93,4 +93,4 @@ Attempts at the agreement, recorded as they were made:
 
 ## Planted gate-resistor fault
 
-The fault `gate_resistor_100k` draws and netlists every varactor gate resistor at 100 um (about 100 kohm). Each gate node then carries about 2.5 times the noise at 1 MHz (24.8 against 9.8 nV/rtHz at tt in a patched copy, `signoff sim signoff/vco.toml varactor_noise --corner tt`, earlier core), which the model turns into FM at the carrier. The fault check aims it at phase_noise_3g125, and the row catches it (fault check of the CI run of commit ffbe536).
+The fault `gate_resistor_100k` draws and netlists every varactor gate resistor at 100 um (about 100 kohm). Each gate node then carries about 2.5 times the noise at 1 MHz (24.8 against 9.8 nV/rtHz at tt in a patched copy, `signoff sim signoff/vco.toml varactor_noise --corner tt`, earlier core), which the model turns into FM at the carrier. The fault check aims it at phase_noise_3g125, and the row catches it (fault check of the CI runs of commits ffbe536 and a737791, -97.77 dBc/Hz at ss_cold in the latter).
