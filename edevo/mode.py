@@ -184,6 +184,9 @@ def idle_tail_figures(wave, segments, off_window):
     levels = []
     for label, start, stop, running in windows:
         inside = (t >= start) & (t <= stop)
+        if not inside.any():
+            raise MeasureError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns for "
+                               f"the idle tails after {label}")
         for tail in TAILS:
             if tail in running:
                 continue

@@ -910,8 +910,9 @@ set ccn_cross [expr {min([dict get $ccn cx y], -13.5)}]
 crossing $trunk1n [dict get $ccn cx] $ccn_cross
 # Core 1's halves are balanced by a twin of t1n's crossing on t1p, 8 um below it over the
 # same span and open short of ccn's plate, so that both tank 1 nodes carry the same run over
-# the same ground and plates. The gap keeps the two runs' mutual capacitance, which loads
-# tank 1 twice as hard as capacitance to ground, to about 6 fF.
+# the same ground and plates. The 8 um gap holds the twin's share of the capacitance between
+# t1p and t1n to about 6 fF (20.9 fF in all), because capacitance between the two nodes loads
+# tank 1 twice as hard as the same capacitance from each node to ground.
 set ccn_twin [expr {$ccn_cross - 8.0}]
 via $trunk1p $ccn_twin 4 5
 hwire m5 [expr {$trunk1n - 0.8}] [expr {[dict get $ccn cx left] - 1.0}] $ccn_twin 1.6
@@ -928,7 +929,8 @@ vwire m4 $trunk2n [expr {[dict get $p2 da] - 0.5}] 0 $trunk_width
 set bank_caps [lrange $vco_bias_caps 0 2]
 set band_caps [lrange $vco_bias_caps 3 end]
 set bank_w [lindex [lindex $bank_caps 0] 2]
-# the bank keeps 3 um from t1n's trunk, so that its vss plate loads t1n no more than core 2's side loads t1p
+# the bank keeps 3 um from t1n's trunk, so that its vss plate adds under 2 fF more to t1n than t1p's
+# side gives t1p (21.0 against 19.3 fF to vss in the merged extraction)
 set bank_right [expr {min($trunk1n - $trunk_half - 3.0, $x1 - $core1_left - 1.0)}]
 set bank_left [expr {$bank_right - $bank_w - 1.86}]
 set riser_nets {vbh vbl vtune vbn vsw vdd iref}

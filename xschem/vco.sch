@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 1800 130 0 1 {name=l26 lab=t1p}
 C {devices/lab_pin.sym} 1800 150 0 1 {name=l27 lab=t1n}
 C {devices/lab_pin.sym} 1800 170 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1800 190 0 1 {name=l52 lab=vss}
-T {3.8 nH differential, low band} 1620 60 0 0 0.2 0.2 {}
+T {3.75 nH differential, low band, trimmed from 3.8 nH for the load of core 1's balancing twin} 1620 60 0 0 0.2 0.2 {}
 C {vco_ind.sym} 1700 450 0 0 {name=xl2 l=3.1n}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l29 lab=t2p}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l30 lab=t2n}

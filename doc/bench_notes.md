@@ -193,7 +193,7 @@ The bench prints every tail's settling time after en and after each band change,
 
 ## Idle tails
 
-A switched-off tail's source and resistor nodes float behind its open source switch. The mode bench prints each idle tail's two nodes (idle_tailN_s_EVENT_v and idle_tailN_x_EVENT_v, the mean over the last 50 ns of each segment where the tail is off, and over the window with en low) and the lowest and highest of them (idle_tail_min_v, idle_tail_max_v). No row holds them. In the CI run of commit a737791 (extracted core) they sat between 0.853 and 1.102 V at tt, 0.816 and 1.056 V at ss_cold and 0.874 and 1.026 V at ff_hot. With its gate on vbf (1.283 V at ff_hot, read in the record of a mode bench run at ff_hot on the same circuit) each idle tail there is left with 0.26 to 0.41 V of gate-source voltage, in weak inversion, and its node rises until its leakage equals the open switch's. So no switch sees more than about 1 V, and a tail that turns on first discharges its source node, which the tail settling times include.
+A switched-off tail's source and resistor nodes float behind its open source switch. The mode bench prints each idle tail's two nodes (idle_tailN_s_EVENT_v and idle_tailN_x_EVENT_v, the mean over the last 50 ns of each segment where the tail is off, and over the window with en low) and the lowest and highest of them (idle_tail_min_v, idle_tail_max_v). No row holds them. In the CI run of commit a737791 (extracted core) they sat between 0.853 and 1.102 V at tt, 0.816 and 1.056 V at ss_cold and 0.874 and 1.026 V at ff_hot. With its gate on vbf (1.283 V at ff_hot, read in the record of a mode bench run at ff_hot on the same core, before the buffer's source switches) each idle tail there is left with 0.26 to 0.41 V of gate-source voltage, in weak inversion, and its node rises until its leakage equals the open switch's. So no switch sees more than about 1 V, and a tail that turns on first discharges its source node, which the tail settling times include.
 
 ## Gate drive
 

@@ -95,7 +95,7 @@ Core 1's devices, trunks and varactor block are drawn as mirror images about its
 | the same, bank 3 um from t1n's trunk | 496.0 | 497.4 | 35.2 | -38.93 and -38.64 at tt |
 | twin 8 um below, open short of the coupler | 483.9 | 486.9 | 20.9 | not run |
 
-Wiring figures are each node's capacitance to the rest of the core in the merged extraction (`make extracted`); the pushing is the model bench's at tt (`signoff sim signoff/vco.toml model --corner tt`, extracted core). Tank 1's nodes are 0.6% apart in the built core, against 0.5% for tank 2 (332.2 and 334.0 fF). The twin adds about 13 fF across tank 1, so L1 went from 3.8 to 3.75 nH (failures, below). With the twin at one pitch the two gates pushed within 0.7% of each other at tt.
+Wiring figures are each node's capacitance to the rest of the core in the merged extraction (`make extracted`); the pushing is the model bench's at tt (`signoff sim signoff/vco.toml model --corner tt`, extracted core). Tank 1's nodes are 0.6% apart in the built core, against 0.5% for tank 2 (332.2 and 334.0 fF). The twin adds about 13 fF across tank 1 (by hand from these wiring figures: the capacitance between the nodes plus the series sum of each node's capacitance to the rest), so L1 went from 3.8 to 3.75 nH (failures, below). With the twin at one pitch the two gates pushed within 0.7% of each other at tt.
 
 The twin costs core 2 some loop gain in the high band, because it runs over the high-band couplers' Cy plates as t1n's crossing does. The loop-gain bench at tt (`signoff sim signoff/vco.toml loop_gain --corner tt`, extracted core, the layout of commit a737791 with only the twin moved or left out):
 

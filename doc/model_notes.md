@@ -79,7 +79,7 @@ These figures come from the model bench of the `signoff run signoff/vco.toml` th
 
 Both rows are met at every corner. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source (design notes, tail noise), so the tail current's noise at 1 MHz fell from 843 to 1026 pA/rtHz in the run of commit cd6194c to 23 to 30 pA/rtHz. Core 2 now pushes by 33 to 46 MHz/mA at 3.125 GHz, against 3 to 34 MHz/mA before, because its coupling switches no longer clip the gate drive and the swing grew. At 3.125 GHz the white term, array 2's gate resistors, the pair's gates and the tail each lie between -117 and -122 dBc/Hz, and no single term sets the row. The stretch goal of -114 dBc/Hz is met at ss_cold and missed by 0.6 dB at tt and 1.3 dB at ff_hot.
 
-In the low band the gates on t1n and t1p push within 0.1% (tt), 2.9% (ss_cold) and 1.0% (ff_hot) of each other, and in the high band g2n and g2p within 0.8% at every corner. In the CI run of commit ffbe536, before t1p carried its twin of t1n's crossing, t1n carried 488.2 fF of wiring against 442.3 fF on t1p and its gate pushed 12 to 15% harder (design notes, core 1's symmetry). The pair's gates add -124.5 to -128.7 dBc/Hz at 2.5 GHz, under the varactor and white terms.
+In the low band the gates on t1n and t1p push within 0.1% (tt), 2.9% (ss_cold) and 1.0% (ff_hot) of each other, and in the high band g2n and g2p within 1.0% at every corner. In the CI run of commit ffbe536, before t1p carried its twin of t1n's crossing, t1n carried 488.2 fF of wiring against 442.3 fF on t1p and its gate pushed 12 to 15% harder (design notes, core 1's symmetry). The pair's gates add -124.5 to -128.7 dBc/Hz at 2.5 GHz, under the varactor and white terms.
 
 ## Agreement with the transistors
 
