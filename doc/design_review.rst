@@ -47,7 +47,7 @@ Each row is a fault found in the architecture's reviews, with the test or run th
      - margin
      - per-edge Rp, tail filter, F from .noise
      - model bench pn rows at the three corners (pn_2g5_dbc, pn_3g125_dbc), stretch row printed
-     - the model gives a loaded Q of 6.8 to 7.0 at 2.5 GHz and 7.0 to 7.4 at 3.125 GHz, and F of 5.6 to 7.6 from .noise at the bias point; the white term is -118.0 to -120.0 dBc/Hz. pn_2g5_dbc is -116.14, -117.06 and -115.38 and pn_3g125_dbc -113.41, -114.38 and -112.70 dBc/Hz at tt, ss_cold and ff_hot, so both rows are met with at least 4.7 dB of margin. The stretch row is met at ss_cold only (model notes, datasheet)
+     - the model gives a loaded Q of 6.8 to 7.0 at 2.5 GHz and 7.0 to 7.4 at 3.125 GHz, and F of 5.6 to 7.6 from .noise at the bias point; the white term is -118.0 to -120.0 dBc/Hz. pn_2g5_dbc is -116.14, -117.06 and -115.38 and pn_3g125_dbc -113.41, -114.38 and -112.70 dBc/Hz at tt, ss_cold and ff_hot, so both rows are met. The model's margin of at least 4.7 dB at 3.125 GHz leaves out the thermal noise of core 2's gate-feed resistors, and with that noise counted the stretch row is missed at every corner (model notes, datasheet)
    * - 7
      - Leeson's formula misses FM noise of the tuning path and bias resistors
      - hides a phase-noise miss

@@ -18,7 +18,7 @@ Edevo is a dual-band LC VCO hard macro for the clock synthesizer of a multi-rate
 | vss | ground | 0 V | |
 | vtune | analog in | 0.2 to 1.6 V | source and drain of every varactor |
 | iref | analog in | 100 uA into the pin | reference of every tail and buffer sink |
-| en | logic in | 0 or vdd | 1 runs the oscillator |
+| en | logic in | 0 or vdd | 1 runs the oscillator once the bias has settled after power-up (datasheet, Modes) |
 | band | logic in | 0 or vdd | 1 selects the high band (core 2), 0 the low band (core 1 through core 2) |
 | outp, outn | analog out | common mode 0.95 V or more | differential output to a CML divide-by-2 |
 
@@ -46,14 +46,14 @@ Every figure below comes from one `signoff run signoff/vco.toml`, the one that `
 | divider_headroom (project row) | at least 0 V | 0.240 | 0.046 | 0.372 | buffer | met |
 | phase_noise_2g5 | at most -108 dBc/Hz | -116.14 | -117.06 | -115.38 | model | met |
 | phase_noise_3g125 | at most -108 dBc/Hz | -113.41 | -114.38 | -112.70 | model | met |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.41 | -114.38 | -112.70 | model | met at ss_cold only |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.41 | -114.38 | -112.70 | model | not met |
 | model_agreement | at most 1.5% | 0.087 | 0.083 | 0.090 | model | met |
 | logic_bench | 0 failures | 0 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met |
 | logic_routing | 0 violations | 0 | | | flow | met |
 | logic_slack | at least 0 ns | 0.2975 | | | flow | met |
 
-The phase-noise and agreement figures are model estimates, made by the model bench from runs of the extracted core at each corner (model notes). Each phase-noise figure is the power sum of Leeson's white term, with F from `.noise` at the bias point, and the FM of every slow source: the running tail current, each pair device's gate and every varactor gate node, each with its pushing measured in a pair of transients and its density from `.noise` at 1 MHz. Both rows are met at every corner, with at least 7.3 dB of margin at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source, so the tail current's FM at 3.125 GHz is -121.9, -125.5 and -120.3 dBc/Hz at tt, ss_cold and ff_hot although core 2 pushes by 33 to 46 MHz/mA there (design notes, tail noise). At 3.125 GHz array 2's gate resistors (about -117.2 dBc/Hz), the white term (-118.0 to -119.6), the pair gates and the tail are of the same order, and the stretch goal is met at ss_cold only. The model's frequency, solved from the forced tank's fundamental admittance, lies within 0.09% of the settled tuning points at every corner. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
+The phase-noise and agreement figures are model estimates, made by the model bench from runs of the extracted core at each corner (model notes). Each phase-noise figure is the power sum of Leeson's white term, with F from `.noise` at the bias point, and the FM of the running tail current, each pair device's own gate noise and every varactor gate node, each with its pushing measured in a pair of transients and its density from `.noise` at 1 MHz. The model leaves out the thermal noise of core 2's 25 kohm gate-feed resistors, which reaches the carrier through the same gate pushing, so its 3.125 GHz figures are optimistic. Both rows are met at every corner, with at least 7.3 dB of margin at 2.5 GHz. The 4.7 dB at 3.125 GHz is the model's margin and leaves out the gate-feed noise, so the margin there is smaller. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source, so the tail current's FM at 3.125 GHz is -121.9, -125.5 and -120.3 dBc/Hz at tt, ss_cold and ff_hot although core 2 pushes by 33 to 46 MHz/mA there (design notes, tail noise). At 3.125 GHz array 2's gate resistors (about -117.2 dBc/Hz), the white term (-118.0 to -119.6), the pair gates and the tail are of the same order. The model's figures miss the stretch goal at tt and ff_hot, and with the gate-feed noise counted it is missed at every corner, ss_cold included (datasheet, Phase noise). The model's frequency, solved from the forced tank's fundamental admittance, lies within 0.09% of the settled tuning points at every corner. The logic rows come from Icarus (`benches/logic/`) and the stock OpenROAD flow (`flow/vco_ctrl/`), whose worst slack over setup and hold at the slow and fast corners with a 5% derate is 0.2975 ns (hold, fast corner).
 
 The drawn core is judged on its own by `signoff run signoff/vco_core.toml` (kind analog): DRC clean in the kit's KLayout deck and Magic's rules, LVS matched by netgen against the flattened schematic, extraction, the loop_gain row on the extracted core and the planted layout fault `pair1_drain_via` caught by LVS. It ends in SIGNOFF PASS. The core measures 83752 um2 (a bounding box of about 286 by 293 um, `doc/vco_core_layout.png`) against the plan's 250 by 200 um. The tail bias filter's MIM rows, its gate capacitor under them and its 1 Mohm resistor take most of the growth.
 
@@ -63,7 +63,7 @@ The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, 
 
 Each tuning point starts from a 2 mA, 0.2 ns current pulse into each tank, with its slow nodes held at their bias for the first 12 ns, and runs 70 ns at a 4 ps largest step, measured over 56 to 70 ns (bench notes). The model bench takes about 3.5 minutes a corner with up to three ngspice runs at once, and the planted varactor fault runs it again at each corner. The whole of `.ci/run` in a clean clone of commit a737791, with an empty HOME, took 1142 s on 8 cores (it prints its wall time at its end), 535 s of it on the benches of `signoff/vco.toml` and 509 s on its three planted faults, while a short AC run shared the machine. Its CPU time was not measured; a `signoff run signoff/vco.toml` of commit ffbe536 took 96 minutes of CPU time. CI was not run on two cores; by that CPU time two cores would need well over the 30-minute aim.
 
-Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, and mismatch at any corner but tt. Core 1's Cc crossing is balanced by a twin run on its other node rather than drawn as a mirror image (design notes, core 1's symmetry). ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point and pushing measured in transients, and no transient-noise check of it was made.
+Not run: the varactor_q and buffer benches at the crossings, the model at the crossings, mismatch at any corner but tt, and the time from power-up to a settled bias. Core 1's Cc crossing is balanced by a twin run on its other node rather than drawn as a mirror image (design notes, core 1's symmetry). ngspice has no periodic noise analysis, so every phase-noise figure is an estimate from `.noise` at the bias point and pushing measured in transients, and no transient-noise check of it was made.
 
 ## Use
 

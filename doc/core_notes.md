@@ -6,7 +6,7 @@ The core holds two decoupled cross-coupled NMOS cores. Core 1 is a plain pair on
 
 Cc is a vco_coupler too (two MIMs in series with an nfet switch between them, closed on lb_on). In the high band it opens, so core 2's gates do not see tank 1 through Cc. With a plain Cc the gate load was about 0.4 pF, mostly Cc, and the cross-coupling ratio only about 0.5. Each coupler's switch gate is fed from its control through 50 kohm, so the channel's own capacitance carries the swing onto the gate and the switch stays on over the whole cycle.
 
-Every tail mirrors the 100 uA reference (one 8/0.5 um unit per 100 uA), and every unit, the reference's included, has a 4 kohm resistor in its source. The tails' gates sit on vbf, which is filtered from the reference through 1 Mohm and 80 pF (a corner near 2 kHz), and each tail is switched off by an nfet below its resistors, so enable never moves the gates. The reference has the same switch, always on. A balance device on each tail, its gate on vbf and its channel on the tail's control, returns charge to vbf as the tail's channel forms. Tail 2 has two segments: 4.0 mA on run and 0.5 mA more on lb_on. The buffer's sinks mirror the reference node itself (vbn, behind 2 kohm and 0.8 pF), with the same 4 kohm units. The resistor ladder from vdd (about 21 uA) has no enable, so the 1 Mohm varactor gate feeds are settled when a core starts.
+Every tail mirrors the 100 uA reference (one 8/0.5 um unit per 100 uA), and every unit, the reference's included, has a 4 kohm resistor in its source. The tails' gates sit on vbf, which is filtered from the reference through 1 Mohm and 80 pF (a corner near 2 kHz), and each tail is switched off by an nfet below its resistors, so enable never moves the gates. The reference has the same switch, always on. A balance device on each tail, its gate on vbf and its channel on the tail's control, returns charge to vbf as the tail's channel forms. Tail 2 has two segments: 4.0 mA on run and 0.5 mA more on lb_on. The buffer's sinks mirror the reference node itself (vbn, behind 2 kohm and 0.8 pF), with the same 4 kohm units. The resistor ladder from vdd (about 21 uA) has no enable, so once charged after power-up the 1 Mohm varactor gate feeds stay settled when a core starts (datasheet, Modes).
 
 Every switch channel (Cx to Cy, Cc, Csw) sits at vsw, 0.65 V, held by 50 kohm resistors on both sides. The switch gates swing between vss and vdd, so the channel bias sets the largest gate-source and gate-drain voltage of each switch, and 0.65 V keeps them under 1.92 V with the larger coupling swing.
 

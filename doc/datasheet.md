@@ -14,7 +14,7 @@ The core (pairs, tails, varactor arrays, switches, bias ladder and vtune decoupl
 | vss | ground | 0 V | |
 | vtune | analog in | 0.2 to 1.6 V | source and drain of every varactor, 20 pF of MIM decoupling to vss inside the core |
 | iref | analog in | 100 uA into the pin | reference of every tail and buffer sink |
-| en | logic in | 0 or vdd | 1 runs the oscillator |
+| en | logic in | 0 or vdd | 1 runs the oscillator once the bias has settled after power-up (Modes) |
 | band | logic in | 0 or vdd | 1 selects the high band, 0 the low band |
 | outp, outn | analog out | common mode 0.95 V or more | differential output to a CML divide-by-2 clock input |
 
@@ -36,7 +36,7 @@ The macro uses the kit's 1.8 V devices, rated at 1.95 V. The project's device_st
 
 ## Modes
 
-The control logic decodes en and band into run, lb_on and hb_on and their complements (run_n, lb_off, hb_off). Every tail keeps its gate on a bias filtered from iref far below 1 MHz and is turned off by a switch in its source, so enable and band changes never move the tail gates. The bias ladder and the reference have no enable and stay on in every mode, so the varactor gate nodes and the tail bias are settled when en rises. The switches that couple core 2's gates have their gates fed from the control through 50 kohm, so that they stay on over the whole cycle.
+The control logic decodes en and band into run, lb_on and hb_on and their complements (run_n, lb_off, hb_off). Every tail keeps its gate on a bias filtered from iref far below 1 MHz and is turned off by a switch in its source, so enable and band changes never move the tail gates. The bias ladder and the reference have no enable and stay on in every mode, so once charged the varactor gate nodes and the tail bias stay settled through en and band changes. After vdd and iref are applied, the tail bias charges from iref through the filter's 1 Mohm into 80 pF, and each varactor gate node through its own 1 Mohm. en must therefore be raised only after the bias has settled, several 80 us time constants after power-up. The start-up and mode figures below hold from a settled bias. With en raised together with vdd and iref, or tied to the supply, the tail bias has charged for only a small part of its time constant 200 ns later and the output has not started, so that sequence fails the start-up row. The switches that couple core 2's gates have their gates fed from the control through 50 kohm, so that they stay on over the whole cycle.
 
 | en | band | run, lb_on, hb_on | Oscillating core | Switches | Tails | Output |
 |---|---|---|---|---|---|---|
@@ -81,14 +81,14 @@ Tuning is swept at eight points per band, 0.2 to 1.6 V in 0.2 V steps, and every
 | function | at most 200 ns | 9.05 | 12.45 | 7.71 | extracted | met |
 | phase_noise_2g5 | at most -108 dBc/Hz | -116.14 | -117.06 | -115.38 | model | met |
 | phase_noise_3g125 | at most -108 dBc/Hz | -113.41 | -114.38 | -112.70 | model | met |
-| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.41 | -114.38 | -112.70 | model | met at ss_cold only |
+| phase_noise_3g125_stretch | at most -114 dBc/Hz, gates nothing | -113.41 | -114.38 | -112.70 | model | not met |
 | model_agreement | at most 1.5% | 0.087 | 0.083 | 0.090 | model against extracted | met |
 | logic_bench | 0 failures | 0 | | | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL | met |
 | logic_routing | 0 violations | 0 | | | routed logic | met |
 | logic_slack | at least 0 ns | 0.2975 | | | routed logic | met |
 
-The weakest output is the low band at vtune 0.2 V at tt and ff_hot, where tank 2 sits furthest above the low-band signal. Start-up from noise takes under 10 ns at every corner, because the tail gates sit at their bias before en rises and only the source switches close. The band overlap is thinnest at ss_cold (1.62% against 1%). The phase-noise rows are met with at least 4.7 dB of margin and are discussed below. The model's frequency, solved from the extracted core's fundamental admittance at the oscillation amplitude, lies within 0.09% of the settled tuning points at every corner. The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
+The weakest output is the low band at vtune 0.2 V at tt and ff_hot, where tank 2 sits furthest above the low-band signal. Start-up from a settled bias takes at most 10.38 ns (ss_cold, low band), because the tail gates already sit at their bias when en rises and only the source switches close (Modes). The band overlap is thinnest at ss_cold (1.62% against 1%). The phase-noise rows are met by the model's figures, which leave out core 2's gate-feed noise, and are discussed below. The model's frequency, solved from the extracted core's fundamental admittance at the oscillation amplitude, lies within 0.09% of the settled tuning points at every corner. The logic's worst slack is the hold slack at the fast corner, with a 5% derate.
 
 ### Project rows
 
@@ -169,7 +169,7 @@ The tuning-noise sensitivity is the phase noise at 1 MHz that a white 1 nV/rtHz 
 
 ## Phase noise
 
-ngspice has no periodic noise analysis, so phase noise is a model estimate (model notes). It is the power sum of Leeson's white term and the FM of every slow noise source. The white term takes F from `.noise` of the running core at its bias point, the loaded Q from the lumped tank loss and the signal power from the large-signal amplitude. Each slow source (the running tail current, each pair device's gate and every varactor gate node) adds K²·S(Δf)/(2·Δf²), with its pushing K measured in a pair of transients of the extracted macro at the carrier and its density S from `.noise` at the offset itself. Every figure below is a model estimate at 1 MHz offset from the same run, in dBc/Hz unless another unit is given.
+ngspice has no periodic noise analysis, so phase noise is a model estimate (model notes). It is the power sum of Leeson's white term and the FM of the slow noise sources listed below. It leaves out the thermal noise of core 2's 25 kohm gate-feed resistors, so its 3.125 GHz figures are optimistic. The white term takes F from `.noise` of the running core at its bias point, the loaded Q from the lumped tank loss and the signal power from the large-signal amplitude. Each slow source (the running tail current, each pair device's own gate noise and every varactor gate node) adds K²·S(Δf)/(2·Δf²), with its pushing K measured in a pair of transients of the extracted macro at the carrier and its density S from `.noise` at the offset itself. Every figure below is a model estimate at 1 MHz offset from the same run, in dBc/Hz unless another unit is given.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -194,9 +194,9 @@ ngspice has no periodic noise analysis, so phase noise is a model estimate (mode
 | 1/f³ corner (MHz) | 2.03 | 1.75 | 2.00 |
 | pn_3g125_dbc, the row's figure | -113.41 | -114.38 | -112.70 |
 
-Both rows are met at every corner, by at least 7.3 dB at 2.5 GHz and 4.7 dB at 3.125 GHz. The tail current's FM lies 12.3 to 17.5 dB under the specification's -108 dBc/Hz at 3.125 GHz, because the tail bias is filtered far below 1 MHz and every mirror unit is degenerated (design notes). At 3.125 GHz no single term dominates: array 2's gate resistors, the white term, the pair gates and the tail each lie between -117 and -122 dBc/Hz, so the stretch goal of -114 dBc/Hz is met at ss_cold only and missed by 0.6 dB at tt and 1.3 dB at ff_hot. Core 2 pushes by 33 to 46 MHz/mA at 3.125 GHz, more than the 3 to 34 MHz/mA it did while its coupling switches clipped the gate drive.
+Both rows are met at every corner, by at least 7.3 dB at 2.5 GHz. The 4.7 dB at 3.125 GHz is the model's margin and leaves out the gate-feed noise, so the margin there is smaller. The tail current's FM lies 12.3 to 17.5 dB under the specification's -108 dBc/Hz at 3.125 GHz, because the tail bias is filtered far below 1 MHz and every mirror unit is degenerated (design notes). At 3.125 GHz no single term dominates. Array 2's gate resistors, the white term, the pair gates and the tail each lie between -117 and -122 dBc/Hz. The thermal noise of core 2's gate-feed resistors moves each gate node and reaches the carrier through the same gate pushing, at a level of the same order (by hand, from the resistors' thermal noise and the model's gate pushing). The model's figures miss the stretch goal of -114 dBc/Hz by 0.6 dB at tt and 1.3 dB at ff_hot, and with the gate-feed noise counted it is missed at every corner, ss_cold included. Core 2 pushes by 33 to 46 MHz/mA at 3.125 GHz, more than the 3 to 34 MHz/mA it did while its coupling switches clipped the gate drive.
 
-The row's white term uses F at the bias point, as the specification asks. With the pair's share scaled by the model's own large-signal compression (about 0.32) F falls to 2.6 to 3.2 and the white term by 3.5 to 3.9 dB, which the model bench prints beside it. The model leaves out the pair's cyclostationary weighting, core 2's noise in the low band, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise. Its varactor loss is an estimate of 120 ohm per finger.
+The row's white term uses F at the bias point, as the specification asks. With the pair's share scaled by the model's own large-signal compression (about 0.32) F falls to 2.6 to 3.2 and the white term by 3.5 to 3.9 dB, which the model bench prints beside it. The model leaves out the thermal noise of core 2's 25 kohm gate-feed resistors, the pair's cyclostationary weighting, core 2's noise in the low band, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise. Its varactor loss is an estimate of 120 ohm per finger.
 
 ## Plots
 
@@ -216,6 +216,7 @@ The row's white term uses F at the bias point, as the specification asks. With t
 
 - The corner crossings (sf, fs and ss at 1.71 V and 85 C, ff at 1.89 V and -40 C, ss and ff with the other passive corner) and the 50 mV vtune sweep are not part of this run. They were run outside CI with the tune, start-up and loop-gain benches only, and their figures are in the crossing notes. The mode, match, varactor_noise, varactor_q and buffer benches and the model were not run at the crossings.
 - Mismatch was run at tt only, eight samples of both bands at vtune 0.2 V.
+- The time from power-up to a settled bias was not measured. Every bench starts from the DC operating point with the tail bias and the varactor gate nodes already charged.
 - The varactor_q bench was not run in this run, because no row uses it. Its earlier figures are in the design review.
 - The buffer bench runs the buffer's schematic from a sine source, not inside the macro with the real tank. The buffer is not laid out, its well junction is a fixed estimate, and it has no mismatch or sf and fs run.
 - There is no periodic steady-state or periodic noise analysis in ngspice, so every phase-noise figure is an estimate from `.noise` and from pushing measured in transients, and no transient-noise check of it was made.

@@ -3,7 +3,7 @@
 ## Changes from the plan
 
 - Every cell is an xschem schematic under `xschem/`, netlisted by make into `build/xschem/`. Matched devices use fingers (nf) instead of m copies, so each draws its own mismatch.
-- Each varactor gate resistor is 1 Mohm (res_high_po, 0.35 x 1004 um), not 100 kohm, so that the four gate resistors' FM noise stays well under the phase-noise row. The bias ladder has no enable switch, so the varactor gate nodes are settled when en rises.
+- Each varactor gate resistor is 1 Mohm (res_high_po, 0.35 x 1004 um), not 100 kohm, so that the four gate resistors' FM noise stays well under the phase-noise row. The bias ladder has no enable switch, so once charged after power-up the varactor gate nodes stay settled through en changes (datasheet, Modes).
 - Tail 2 is split in two. A 4.0 mA segment follows run and a 0.5 mA segment follows lb_on, so core 2 runs at 4.0 mA in the high band and 4.5 mA as the low-band amplifier.
 - Core 2's gates are fed from vdd through 25 kohm, not from a ladder tap at 1.3 V. The gate bias sets core 2's source node, and with the larger high-band swing the pair's drain-source peak reached 1.954 V at ss_cold and vtune 1.6 V with the gates at 1.55 V.
 - Every switch channel sits at vsw (0.65 V). The Csw switch sits between the two Csw bottom plates, which 50 kohm resistors hold at vsw, instead of one switch from each plate to vss. With the channel on vss and the gate at vdd, the gate-drain voltage reached 1.965 V at ff_hot, because the drain dips below ground with the tank swing. The coupling switches (Cx to Cy, Cc) see the same, and at vsw 0.4 V the high-band coupling switch reached 2.13 V of gate-source voltage at ff_hot once Cx and Cy were enlarged.

@@ -16,7 +16,7 @@ The bias-point tank of the earlier model is kept as the fine-grid curve between 
 
 ## Phase noise
 
-The estimate at the carrier (2.5 GHz in the low band with core 1 running, 3.125 GHz in the high band with core 2 running) is the power sum of Leeson's white term and the FM of every slow noise source.
+The estimate at the carrier (2.5 GHz in the low band with core 1 running, 3.125 GHz in the high band with core 2 running) is the power sum of Leeson's white term and the FM of the slow noise sources in the table below. It leaves out the thermal noise of core 2's 25 kohm gate-feed resistors, which moves each gate node and reaches the carrier through the same gate pushing that the model measures. Its 3.125 GHz figures are therefore optimistic, and with that noise counted the stretch goal is missed at every corner, ss_cold included.
 
 White term. L_w(Δf) = 10·log10[(2·F·k·T/P_sig)·(1 + (f0/(2·Q_L·Δf))²)].
 
@@ -30,7 +30,7 @@ FM terms. A slow source n moves the frequency quasi-statically, so its phase noi
 | Source | K_n | S_n |
 |---|---|---|
 | running tail current | df/dI from a DC current across the tail (tail node to vss), ±20 µA | the tail device's whole drain current in circuit (reference diode, its filter, the degeneration and the source switch included), `.noise` through a 0 V meter in its drain |
-| each pair device's gate | df/dV from a DC source in series with that gate, ±10 mV | a copy of the device held at its in-circuit bias by ideal sources, drain-current noise over gm² |
+| each pair device's gate | df/dV from a DC source in series with that gate, ±10 mV | a copy of the device held at its in-circuit bias by ideal sources, drain-current noise over gm² (the device's own noise, without its gate feed's) |
 | each varactor gate node | half the large-signal dC/dV of its group, turned into frequency | `.noise` at the node |
 
 - K_n of the transistors comes from a pair of transients of the extracted macro at the carrier's vtune (120 ns at a 4 ps largest step, the tune bench's kick and seeded noise, frequency over 80 to 120 ns). Every probe is in the netlist of both runs and only the stepped one is nonzero, so the matrix and the seeded noise are the same and slow drift cancels in f+ − f−. Rising and falling zero crossings are timed apart and their frequencies averaged, because a gate offset moves them in opposite directions.
@@ -42,7 +42,7 @@ Linearity of the pushing was checked once, on the core before its tail and switc
 
 The tuning input's sensitivity is printed as the phase noise that 1 nV/rtHz on vtune gives at 1 MHz through the static Kvco. The estimate takes the tuning source as noiseless.
 
-The model leaves out, and the command log lists: the pair's cyclostationary weighting (its white noise enters through F at the bias point and its flicker noise as a quasi-static gate offset), core 2's tail and pair noise in the low band, where core 2 amplifies but does not set the frequency, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise and its conversion. The varactor loss is an estimate and is not extracted.
+The model leaves out, and the command log lists: the pair's cyclostationary weighting (its white noise enters through F at the bias point and its flicker noise as a quasi-static gate offset), core 2's tail and pair noise in the low band, where core 2 amplifies but does not set the frequency, the switches' and buffer's noise beyond the loss they add, noise on vtune, iref and vdd, and AM noise and its conversion. The varactor loss is an estimate and is not extracted. The model also leaves out the thermal noise of core 2's gate-feed resistors (above), which the command log does not list.
 
 ## Results
 
@@ -77,7 +77,7 @@ These figures come from the model bench of the `signoff run signoff/vco.toml` th
 | 1/f³ corner (MHz) | 2.03 | 1.75 | 2.00 |
 | pn_3g125_dbc | -113.41 | -114.38 | -112.70 |
 
-Both rows are met at every corner. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source (design notes, tail noise), so the tail current's noise at 1 MHz fell from 843 to 1026 pA/rtHz in the run of commit cd6194c to 23 to 30 pA/rtHz. Core 2 now pushes by 33 to 46 MHz/mA at 3.125 GHz, against 3 to 34 MHz/mA before, because its coupling switches no longer clip the gate drive and the swing grew. At 3.125 GHz the white term, array 2's gate resistors, the pair's gates and the tail each lie between -117 and -122 dBc/Hz, and no single term sets the row. The stretch goal of -114 dBc/Hz is met at ss_cold and missed by 0.6 dB at tt and 1.3 dB at ff_hot.
+Both rows are met at every corner. The tail bias is filtered through 1 Mohm and 80 pF and every mirror unit carries 4 kohm in its source (design notes, tail noise), so the tail current's noise at 1 MHz fell from 843 to 1026 pA/rtHz in the run of commit cd6194c to 23 to 30 pA/rtHz. Core 2 now pushes by 33 to 46 MHz/mA at 3.125 GHz, against 3 to 34 MHz/mA before, because its coupling switches no longer clip the gate drive and the swing grew. At 3.125 GHz the white term, array 2's gate resistors, the pair's gates and the tail each lie between -117 and -122 dBc/Hz, and no single term sets the row. The model's figures miss the stretch goal of -114 dBc/Hz by 0.6 dB at tt and 1.3 dB at ff_hot. They leave out the gate-feed noise, and with it counted the stretch goal is missed at ss_cold as well.
 
 In the low band the gates on t1n and t1p push within 0.1% (tt), 2.9% (ss_cold) and 1.0% (ff_hot) of each other, and in the high band g2n and g2p within 1.0% at every corner. In the CI run of commit ffbe536, before t1p carried its twin of t1n's crossing, t1n carried 488.2 fF of wiring against 442.3 fF on t1p and its gate pushed 12 to 15% harder (design notes, core 1's symmetry). The pair's gates add -124.5 to -128.7 dBc/Hz at 2.5 GHz, under the varactor and white terms.
 
