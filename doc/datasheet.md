@@ -36,7 +36,7 @@ The macro uses the kit's 1.8 V devices, rated at 1.95 V. The project's device_st
 
 ## Modes
 
-The control logic decodes en and band into run, lb_on and hb_on and their complements (run_n, lb_off, hb_off). Every tail keeps its gate on a bias filtered from iref far below 1 MHz and is turned off by a switch in its source, so enable and band changes never move the tail gates. The bias ladder and the reference have no enable and stay on in every mode, so once charged the varactor gate nodes and the tail bias stay settled through en and band changes. After vdd and iref are applied, the tail bias charges from iref through the filter's 1 Mohm into 80 pF, and each varactor gate node through its own 1 Mohm. en must therefore be raised only after the bias has settled, several 80 us time constants after power-up. The start-up and mode figures below hold from a settled bias. With en raised together with vdd and iref, or tied to the supply, the tail bias has charged for only a small part of its time constant 200 ns later and the output has not started, so that sequence fails the start-up row. The switches that couple core 2's gates have their gates fed from the control through 50 kohm, so that they stay on over the whole cycle.
+The control logic decodes en and band into run, lb_on and hb_on and their complements (run_n, lb_off, hb_off). Every tail keeps its gate on a bias filtered from iref far below 1 MHz and is turned off by a switch in its source, so enable and band changes never move the tail gates. The bias ladder and the reference have no enable and stay on in every mode, so once charged the varactor gate nodes and the tail bias stay settled through en and band changes. After vdd and iref are applied, the tail bias charges from iref through the filter's 1 Mohm into 80 pF, and each varactor gate node through its own 1 Mohm. en must therefore be raised only after the bias has settled, several 80 us time constants after power-up. The start-up and mode figures below hold from a settled bias. With en raised together with vdd and iref, or tied to the supply, the tail bias has charged for only a small part of its time constant 200 ns later and the output has not started (by hand, not simulated), so that sequence fails the start-up row. The switches that couple core 2's gates have their gates fed from the control through 50 kohm, so that they stay on over the whole cycle.
 
 | en | band | run, lb_on, hb_on | Oscillating core | Switches | Tails | Output |
 |---|---|---|---|---|---|---|

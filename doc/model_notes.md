@@ -16,7 +16,7 @@ The bias-point tank of the earlier model is kept as the fine-grid curve between 
 
 ## Phase noise
 
-The estimate at the carrier (2.5 GHz in the low band with core 1 running, 3.125 GHz in the high band with core 2 running) is the power sum of Leeson's white term and the FM of the slow noise sources in the table below. It leaves out the thermal noise of core 2's 25 kohm gate-feed resistors, which moves each gate node and reaches the carrier through the same gate pushing that the model measures. Its 3.125 GHz figures are therefore optimistic, and with that noise counted the stretch goal is missed at every corner, ss_cold included.
+The estimate at the carrier (2.5 GHz in the low band with core 1 running, 3.125 GHz in the high band with core 2 running) is the power sum of Leeson's white term and the FM of the slow noise sources in the table below. It leaves out the thermal noise of core 2's 25 kohm gate-feed resistors, which moves each gate node and reaches the carrier through the same gate pushing that the model measures. Its 3.125 GHz figures are therefore optimistic, and with that noise counted (by hand, from the resistors' thermal noise and the model's gate pushing) the stretch goal is missed at every corner, ss_cold included.
 
 White term. L_w(Δf) = 10·log10[(2·F·k·T/P_sig)·(1 + (f0/(2·Q_L·Δf))²)].
 
